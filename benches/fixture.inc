@@ -1,0 +1,17 @@
+* Testbench around the top level
+.include spice/tia_top.spice
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd ibias 50u
+
+* range pin through 1 kohm
+Vrng rng 0 {rng*vdd}
+Rrng rng rng_h 1k
+
+* photodiode capacitance and next-stage loads
+Cpd in 0 250f
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+
+XDUT vdd 0 in rng_h ibias outp outn tia_top

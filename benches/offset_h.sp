@@ -1,0 +1,12 @@
+okarange-tia output offset, range H
+.param rng=1
+.include benches/fixture.inc
+
+.control
+set num_threads=1
+op
+let vos = 1000*(v(outp) - v(outn))
+print v(in) v(outp) v(outn)
+echo "vos_mv = $&vos"
+.endc
+.end

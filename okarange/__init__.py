@@ -1,0 +1,1 @@
+# okarange-tia measurement code

@@ -1,0 +1,43 @@
+* DC-offset loop
+.subckt offset_loop vdd vss outp outn vbl in
+
+* output low-pass
+* about 100 kohm and 0.2 pF, a pole near 4 MHz with the pair's gate
+* The series resistor keeps the capacitor off the 50 fF output nodes.
+XRLPP outp inp vss rhigh w=0.5u l=34u b=0 m=1
+XCLPP inp vss cap_cmim w=11.5u l=11.5u
+XRLPN outn inn vss rhigh w=0.5u l=34u b=0 m=1
+XCLPN inn vss cap_cmim w=11.5u l=11.5u
+
+* OTA tail
+* one fifth of the vbl diode, about 2 uA
+XMT tail vbl vss vss sg13_lv_nmos w=0.4u l=2u ng=1
+
+* OTA input pair
+* 20 um^2 for matching, long and narrow for a high VGS so that the drains keep room under the mirror
+XM1 mirror inn tail vss sg13_lv_nmos w=1u l=20u ng=1
+XM2 ota inp tail vss sg13_lv_nmos w=1u l=20u ng=1
+
+* OTA mirror load
+* 10 um^2, wide for weak inversion and a low VSG
+XM3 mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+XM4 ota mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+
+* integrator
+* 5.2 pF to vss. The node starts low at power-up, so XMP sinks a surge from in while the OTA
+* slews back with its whole tail current. Tied to vdd instead, range L took over 20 us to settle.
+XCI ota vss cap_cmim w=59u l=59u
+
+* correction current source
+* 40 units of the load, 40 uA at balance
+XMP diode ota vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=40
+* 3:9 mirror, 120 uA at balance; XMC keeps VDS,sat under 0.3 V at 480 uA
+XMD diode diode vss vss sg13_lv_nmos w=4u l=1u ng=1 m=3
+XMC in gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=9
+
+* mirror noise filter
+* Kept small because its own noise reaches the gate of XMC. The diode's 1/gm sets most of the pole.
+XRF diode gate vss rhigh w=2u l=3u b=0 m=1
+* 16.5 pF, pole near 2.2 MHz at balance and 3 MHz at 370 uA
+XCF gate vss cap_cmim w=105u l=105u
+.ends offset_loop
