@@ -86,5 +86,9 @@ Hazards noted
 - The OTA input pair has a narrow common-mode window at 1.14 V. It is saturated up to about 1.0 V at
   the slow corners, and the post-stage output sits near 0.93 V there, which leaves 99.6 mV of margin
   at ss_cold. A post-stage change that raises its output common mode must be checked against it.
+- In the block's own harness the offset loop's DC gain in range H fell to 24 at ss_cold and 17 at
+  ss_hot with 250 uA of photocurrent, under the 30 that the offset budget asks for, because the OTA
+  output moves toward its tail node. The offset rows are met, and the residual is about 3 mV of
+  outp - outn at 250 uA.
 - I_C settles at 97 uA while the loop's balance point is about 120 uA. The replica's I_C0/4 sink and
   the main-to-replica ratio do not track exactly, which costs about 0.3 mV of systematic offset.
