@@ -1,10 +1,15 @@
 Design of okarange-tia
 ======================
 
-The front end is four blocks, each one hand-written subcircuit in ``spice/``. ``tia_top`` joins them,
-ties ``in`` to the booster input ``ins`` and ``inr`` to ``inrs``, and carries the wire loads between
-blocks. Every figure in this note comes from a bench of this revision, run on the schematic with
-estimated wire loads, and the bench is named beside it.
+The front end is four blocks, each one hand-written subcircuit in ``spice/``. ``tia_chain`` joins
+them and carries the wire loads between blocks. Its ports include the loop inputs (``ins``, ``inrs``,
+``outpl``, ``outnl``), so the open-loop benches break the loops on this same level. ``tia_top`` ties
+``in`` to ``ins``, ``inr`` to ``inrs`` and the outputs to the offset loop's inputs.
+
+``tia_core`` is drawn (see Layout below). Every figure in this note names its bench and comes from one
+of two runs of this revision: ``make run`` at tt, or the whole ``signoff run
+signoff/okarange_tia.toml`` for worst cases over the four corners. In both, ``tia_core`` is the netlist
+extracted from its layout and the other blocks are schematics with estimated wire loads.
 
 Blocks
 ------
@@ -12,15 +17,17 @@ Blocks
 =============  ==========================================  ==============================================
 block          ports                                       contents
 =============  ==========================================  ==============================================
-tia_core       vdd vss in ins inr inrs rng_h vbn vbl vo vr  regulated cascode (M5, M1, R_B), input sink
-                                                           M_S with its gate filter, loads R_LH and the
-                                                           switched leg R_LL, and the quarter-scale
-                                                           replica with its I_C0/4 sink
+tia_core       vdd vss in ins inr inrs rng_h vbs vbl vo vr  regulated cascode (M5, M1, R_B), input sink
+                                                           M_S, loads R_LH and the switched leg R_LL,
+                                                           and the quarter-scale replica with its
+                                                           I_C0/4 sink
 poststage      vdd vss vo vr vbn outp outn                 filter on vr, NMOS pair with rppd loads,
                                                            tail mirrored from vbn
 offset_loop    vdd vss outp outn vbl in                    output low-pass, 5T OTA, integrator C_I, M_P,
                                                            filtered NMOS mirror, correction sink M_C
-bias           vdd vss ibias vbn vbl                       50 uA reference diode, 10 uA vbl branch
+bias           vdd vss ibias vbn vbs vbl                   50 uA reference diode, 10 uA vbl branch,
+                                                           rhigh and cap_cmim filter from vbn to the
+                                                           input sinks' gate vbs
 =============  ==========================================  ==============================================
 
 Input stage
@@ -63,8 +70,9 @@ input transimpedance is Z(s) = a22/(a11 a22 - a12 a21), and the input pole is wh
 falls by 3 dB. The capacitances are the charge derivatives that the transistor model reports at the
 operating point.
 
-- C_in holds the photodiode (250 fF), the wire loads, the junction and source charge of M5, the
-  whole gate of M1 with its overlaps, and the drains of M_S and M_C.
+- C_in holds the photodiode (250 fF), the extracted wiring and the wire load between blocks, the
+  junction and source charge of M5, the whole gate of M1 with its overlaps, and the drains of M_S
+  and M_C.
 - C_g5 holds the whole gate of M5 with both overlaps, and the junction, drain charge and gate overlap
   of M1.
 - C_f and C_r are the bridges between the two nodes: Cgs5 and the overlap of M5 (which carries the
@@ -76,19 +84,22 @@ intrinsic ones. M5's overlaps alone add about 90 fF, half of C_g5. Leaving them 
 predicted pole 30 % too high.
 
 The bench ``rgc`` evaluates both equations from ``.op`` and compares them with ``.ac`` of the whole
-circuit in range H at 50 uA. The rows ``rin_equation`` and ``input_pole_equation`` hold the
-difference to 5 %. At tt:
+circuit in range H at 50 uA. It finds the units of M5, M1, M_S and M_C by their terminal nets, sums
+their conductances and charges, and takes every capacitor on ``in`` and ``g5`` from the netlists, so it
+runs unchanged on the extracted core. The rows ``rin_equation`` and ``input_pole_equation`` hold the
+difference to 5 %. At tt (``make run``):
 
 ====================  =============  ===========
 quantity              equation       .ac
 ====================  =============  ===========
-R_in at 10 MHz        20.25 ohm      20.03 ohm
-input pole            24.7 GHz       25.1 GHz
+R_in at 10 MHz        20.19 ohm      19.97 ohm
+input pole            22.36 GHz      22.76 GHz
 ====================  =============  ===========
 
-The operating point behind them is g_m5 = 11.5 mS, g_mb5 = 1.09 mS, g_ds5 = 0.63 mS, g_m1 = 5.46 mS,
-R_B = 789 ohm and R_L = 199 ohm, a booster gain of 3.7, C_in = 534 fF and C_g5 = 191 fF. Over the four
-corners R_in and the pole agree within 1.3 % and 1.8 %.
+The operating point behind them is g_m5 = 11.5 mS, g_mb5 = 1.10 mS, g_ds5 = 0.63 mS, g_m1 = 5.48 mS,
+R_B = 782 ohm and R_L = 197 ohm, a booster gain of 3.7, C_in = 574 fF and C_g5 = 224 fF, of which the
+extracted wiring and the photodiode give 293 fF and 23 fF. Over the four corners of the whole run,
+R_in and the pole agree within 1.3 % and 1.8 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
 for R_in at the band edge (60 ohm) is missed for this reason, at 64 to 114 ohm.
@@ -96,32 +107,34 @@ for R_in at the band edge (60 ohm) is missed for this reason, at 64 to 114 ohm.
 Operating point
 ---------------
 
-Bench ``op_point``, tt, 1.2 V, 27 C, no photocurrent:
+Bench ``op_point`` (``make run``), tt, 1.2 V, 27 C, no photocurrent:
 
 ======================  =========  =========
 quantity                range H    range L
 ======================  =========  =========
 in                      0.411 V    0.412 V
-g5                      0.879 V    0.875 V
+g5                      0.880 V    0.876 V
 vo                      1.024 V    1.108 V
 vr                      1.024 V    1.108 V
 output common mode      1.001 V    0.995 V
 post-stage tail node    0.438 V    0.508 V
-I5 (M5)                 0.885 mA   0.886 mA
-I1 (M1)                 0.408 mA   0.412 mA
+I5 (M5)                 0.892 mA   0.893 mA
+I1 (M1)                 0.410 mA   0.414 mA
 I_S (M_S)               0.789 mA   0.790 mA
-I_C (M_C)               96 uA      97 uA
+I_C (M_C)               103 uA     103 uA
 post-stage tail         1.50 mA    1.54 mA
-supply current          3.22 mA    3.27 mA
+supply current          3.23 mA    3.28 mA
 ======================  =========  =========
 
-I_C settles at 97 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
-gives about 120 uA. The difference moves the OTA output by about 9 mV, which is about 0.3 mV at its
-input, the systematic part of the output offset.
+I_C settles at 103 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
+gives about 120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly,
+and the difference is a small systematic part of the output offset.
 
-The bench ``headroom`` finds every device meant to be saturated by its terminal nets and prints
-VDS - VDS,sat for each in both ranges. The smallest margin is 99.6 mV, on the OTA input pair at
-ss_cold. The drop across R_B is 152 mV at ss_cold and 321 mV at tt.
+The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
+on the extracted core, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
+photocurrent with the offset loop settled. The whole run's smallest margin is 89.0 mV, on the output
+side of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B
+is 151 mV at ss_cold and 320 mV at tt.
 
 Post-stage
 ----------
@@ -129,34 +142,105 @@ Post-stage
 The pair runs at 0.75 mA a side with gm/Id near 11 and rppd loads of about 270 ohm, a differential
 gain near 2. Its vr input comes through 50 kohm of rhigh and 2.2 pF, a pole near 1.5 MHz, so the
 replica's noise and the filter resistor's own noise stay out of the band. The tail is 30 units of the
-bias diode (1.5 mA) and keeps 150 mV of margin at ss_cold.
+bias diode (1.5 mA) and keeps 151 mV of margin at ss_cold (``headroom``, whole run).
 
 DC-offset loop
 --------------
 
-The OTA's output drives M_P, a PMOS of the same length as the OTA's mirror load and 40 times its
-width. At balance the OTA output equals its mirror voltage, so the correction current is a fixed
+The OTA's input pair is 1.2 um by 20 um and its mirror load 40 um by 1 um in four fingers. The
+OTA's output drives M_P, 40 units of the mirror load. At balance the OTA output equals its mirror voltage, so the correction current is a fixed
 multiple of the OTA tail current. M_P feeds an NMOS diode whose voltage reaches M_C through an rhigh
 and a 16.5 pF cap_cmim. That filter keeps the mirror's noise, multiplied by the 3:1 ratio, out of
 the band.
 
-Bench ``stab_loop`` opens the loop differentially at the OTA's filter inputs. The crossing lies
-between 33 kHz (range L, no photocurrent, ss_hot) and 323 kHz (range H, 250 uA, ff_cold), with at
-least 76.9 degrees of phase margin. The closed-loop low corner is at most 0.27 MHz.
+Bench ``stab_loop`` opens the loop differentially at the loop inputs of ``tia_chain``. In the whole
+run the crossing lies between 27 kHz (range L, no photocurrent, ss_hot) and 279 kHz (range H, 250 uA,
+ff_cold), with at least 77.0 degrees of phase margin (ss_cold). The closed-loop low corner is at most
+0.24 MHz.
 
 Booster loops
 -------------
 
 Bench ``stab_rgc`` opens the main loop at ``ins`` and the replica loop at ``inrs`` with a series
 voltage source. The gate of M1 loads the break point with about 75 fF against an ``in`` node of
-under 100 ohm, so the error of voltage injection is small at the crossing. The main loop crosses
-at 2.5 to 4.4 GHz with at least 69.4 degrees (ff_cold, range L), and the replica with at least 100
-degrees.
+under 100 ohm, so the error of voltage injection is small at the crossing. In the whole run the main loop
+crosses at 2.1 to 3.8 GHz with at least 70.4 degrees (ff_cold, range L), and the replica with at
+least 93.5 degrees.
 
 Noise
 -----
 
 Bench ``noise_h`` integrates the input-referred noise of ``.noise`` from 10 MHz to 2 GHz in range H
-at 50 uA: 0.76 uA rms at tt and 0.88 uA rms at ss_hot. Both rppd and rhigh show their thermal noise
-in ``.noise``, so the resistors are counted. The test ``tests/test_kit_noise.py`` holds a lone rppd
+at 50 uA: 0.86 uA rms at tt (``make run``) and 0.90 uA rms at ss_hot, the worst of the whole run.
+Both rppd and rhigh show their thermal noise in ``.noise``, so the resistors are counted. The test ``tests/test_kit_noise.py`` holds a lone rppd
 and a lone rhigh to 4kTR within 1 %.
+
+Layout
+------
+
+The drawn core is ``tia_core``: the input stage, its replica and both loads. ``layout/tia_core.tcl``
+places the kit's Magic device generators in rows and wires them with painted metal, and ``make
+layout`` writes ``build/layout/tia_core.gds`` and adds the EXTBlock layer that Magic leaves out over
+the rppd bodies. The sink gate filter (rhigh and 3.75 pF) moved to ``bias``, so the core holds the
+matched rows, the replica's I_C0/4 sink and nothing else.
+
+.. image:: tia_core_layout.png
+   :width: 280
+
+Each matched group is one row of seven equal units, D M M R M M D: four main units, the replica unit
+at the centre and a dummy at each end, so a linear gradient along the row cancels between main and
+replica. Dummies have every terminal on their rail (vss, or vdd for the PMOS switch). Neighbouring
+units share their guard rings, which tie the substrate or the switch's n-well along every row. From
+the top, the rows are the range switch, R_LL above R_LH (one rppd array of two rows whose joined middle
+pads carry ``vo`` and ``vr``), M5 and M_S, then M1, the I_C0/4 sink and R_B side by side.
+
+=============  =================================  ==========================
+group          unit                               main, replica
+=============  =================================  ==========================
+M5             25 um / 0.2 um, 2 fingers          4 units, 1 unit
+M1             12 um / 0.2 um, 1 finger           4 units, 1 unit
+M_S            20 um / 0.5 um, 4 fingers          4 units, 1 unit
+range switch   30 um / 0.13 um, 3 fingers (PMOS)  4 units, 1 unit
+R_B            rppd 1 um / 11.9 um                4 in parallel, 1
+R_LH, R_LL     rppd 1 um / 2.8 um                 4 in parallel each, 1 each
+=============  =================================  ==========================
+
+In every M5 unit ``vo`` takes the middle strip, which both fingers share and which faces no guard
+ring, and ``in`` the outer ones. The larger outer junctions and the ring coupling then land on the
+low-impedance input. The ports are labelled on metal in the top cell, and so are the inner nets
+``g5``, ``g5r``, ``nsw`` and ``nswr``, so that benches can probe them on the extracted netlist.
+
+``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 185.5 fF of
+extracted wiring, and the project's row ``headroom_core`` (every saturated unit of the core with the
+post-stage and bias as its load and a bench current for the correction) at 193.1 mV or more at tt,
+ss_cold and ff_cold. The core measures 32.1 um by 61.1 um, 1964 um^2. The planted fault
+``replica_open`` leaves the drain of the M5 replica unit unconnected and is caught by LVS.
+
+Only capacitance is extracted. The wiring capacitance on the main nodes (``signoff extract
+signoff/tia_core.toml tia_core``) is:
+
+=======  =========  =========================================
+net      wiring     largest parts
+=======  =========  =========================================
+in       36.9 fF    18.8 fF to vss, 11.2 fF to vo
+g5       26.4 fF    19.3 fF to vss, 3.0 fF to in
+vo       16.9 fF    11.2 fF to in, 2.0 fF to vss
+vr       4.8 fF     2.8 fF to inr
+=======  =========  =========================================
+
+The 11.2 fF from ``in`` to ``vo`` lies between the strips inside M5. Most of what is on ``g5`` is
+inside the generated cells: each booster unit's drain strip faces its guard ring.
+
+Bandwidth at ss_hot, the worst corner for both ranges, with the schematic core (``signoff sim
+signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic``, no wire loads inside the core) and
+with the extracted core (whole run):
+
+=======  =========  =========  =========
+range    schematic  extracted  limit
+=======  =========  =========  =========
+H        3.11 GHz   2.62 GHz   2.0 GHz
+L        4.13 GHz   3.60 GHz   3.5 GHz
+=======  =========  =========  =========
+
+Range L keeps 2.7 % of margin with the drawn core. ``g5`` costs the most bandwidth for each fF, and
+the design notes list what was tried to cut it.

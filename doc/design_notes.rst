@@ -92,3 +92,99 @@ Hazards noted
   outp - outn at 250 uA.
 - I_C settles at 97 uA while the loop's balance point is about 120 uA. The replica's I_C0/4 sink and
   the main-to-replica ratio do not track exactly, which costs about 0.3 mV of systematic offset.
+
+OTA output side out of saturation under light
+----------------------------------------------
+
+Once ``headroom`` also ran at 250 uA of DC photocurrent, the output-side transistor of the offset
+loop's OTA pair had 39.8 mV of margin at ss_cold in range H (47.6 mV in range L), under the 50 mV
+limit. At that photocurrent the loop sinks about 370 uA, three to four times its balance current, so
+M_P needs about 60 mV more VSG and pulls the OTA output down by as much. The pair was then 1 um by
+20 um in strong inversion, with 0.22 V of VDS,sat, and the mirror load and the units of M_P were
+single 10 um fingers.
+
+Runs of ``headroom`` (nominal devices) and ``offset_h`` (30 samples, tt unless named) compared
+these pairs and mirror units, with the offset loop on the schematic. The core was the schematic in
+the first six rows and the extracted layout in the last four. The mirror unit is also the unit of
+M_P, which has 40 of them.
+
+==================================  ===========  ========  ========  ===================
+OTA pair, mirror unit               ss_cold      ss_bcs    ss_hot    offset_h, 3 sigma
+==================================  ===========  ========  ========  ===================
+1/20 um, 10 um (first)              39.8 mV      not run   not run   12.8 mV
+1/40 um, 10 um                      47.3 mV      not run   not run   not run
+0.5/20 um, 10 um                    63.6 mV      not run   not run   19.3 mV
+2/10 um, 10 um                      11.8 mV      not run   not run   8.0 mV
+1/20 um, 20 um in 1 finger          51.2 mV      not run   not run   10.9 mV
+1/20 um, 40 um in 1 finger          -52.6 mV     not run   not run   9.2 mV
+0.8/20 um, 20 um in 1 finger        57.9 mV      44.7 mV   65.5 mV   13.0 mV (ff_cold)
+0.8/20 um, 20 um in 2 fingers       77.4 mV      65.0 mV   65.9 mV   13.9 mV (ff_cold)
+0.8/20 um, 40 um in 4 fingers       103.0 mV     95.5 mV   66.4 mV   11.6 mV (ff_cold)
+1.2/20 um, 40 um in 4 fingers       89.0 mV      81.2 mV   109.8 mV  9.1 mV (ff_cold)
+==================================  ===========  ========  ========  ===================
+
+A narrower pair raises its VGS and lowers the tail node, which gives the drains room, but the output
+offset follows the mirror's mismatch times the ratio of the mirror's g_m to the pair's, so a pair in
+deeper strong inversion costs offset. A wider mirror sits lower in VSG and has more area, which buys
+both back, but only in fingers of 10 um. In this kit a single PMOS finger of 20 um or 40 um needed
+more VSG at the same current density, and a 40 um finger took the OTA output side out of saturation.
+The ss_bcs column is the crossing of slow transistors at 1.14 V and 85 C with low-resistance
+passives, which first showed the 0.8/20 um pair with a single-finger mirror at 44.7 mV. The pair
+is now 1.2 um by 20 um, and the mirror and M_P units are 40 um by 1 um in four fingers of 10 um.
+
+False operating point on the extracted core
+-------------------------------------------
+
+The first whole run with the extracted core printed a margin of -509.6 mV and an R_B drop of 0 mV at
+tt, range L, 250 uA. ngspice had converged to a point with the offset loop's diode node 6.4 V below
+vss, which no supply can give. The run had four ``.op`` in one deck, each after ``reset``. The
+bench now fails when any device's VDS exceeds the supply, so such a point stops the run instead of
+printing a figure. The same case converges to the right point with the present offset loop, at every
+corner.
+
+Benches that probed devices by name
+-----------------------------------
+
+Once ``tia_chain`` was added between ``tia_top`` and the blocks, ``rgc`` and ``op_point`` failed
+with "no such device", and on the extracted core each main device is several units with new names.
+Both became command benches like ``headroom``. They find the units by their terminal nets, sum
+their currents, conductances and charges, and take the capacitors on ``in`` and ``g5`` from the
+netlists that the deck includes.
+
+Two traps were met on the way. The PSP model reports current, conductances and intrinsic and overlap
+charges against the terminal that conducts as the drain, but its junction capacitances against the
+terminals as wired, so a unit drawn with drain and source swapped needs its junction picked by net.
+A node held only by capacitors made ``.op`` singular, and ngspice fell back to a transient operating
+point without failing, so the benches now fail on that message too.
+
+Layout
+------
+
+The first draw of the core failed DRC rule M1.b where a metal1 bridge came 0.03 um from a via pad
+beside the ring of M_C0R. The bridge was removed, because the rings are joined through the M_S row.
+
+LVS then reported that port vss had no label on a drawn shape. The label sat on a guard ring, which
+belongs to the generator's subcell. It now sits on a metal1 bridge drawn in the top cell.
+
+With the generator's own order of strips, ``vo`` took the outer strips of every M5 unit, next to the
+guard ring and with the larger junctions, and carried 29.2 fF of wiring. ``vo`` now takes the shared
+middle strip of each unit and ``in`` the outer ones. ``vo`` fell to 16.9 fF, while ``in`` rose from
+29.9 to 36.9 fF, which matters less beside the 250 fF photodiode.
+
+Magic stops ``writeall`` on its empty start cell ("Can't write file named (UNNAMED)"), so the script
+deletes that cell after it loads ``tia_core``.
+
+Bandwidth lost to the drawn core
+--------------------------------
+
+With the extracted core, range L at ss_hot fell from 4.13 GHz on the schematic to 3.60 GHz, and range
+H from 3.11 to 2.62 GHz. Runs on the schematic at ss_hot with one capacitor added at a time showed
+where it goes: 20 fF on ``g5`` costs 4.7 % of range L, 20 fF on ``in`` 1.5 %, 10 fF from ``in`` to
+``vo`` 1.1 % and 20 fF on ``vo`` 1.4 %. The drawn core adds about 21 fF on ``g5`` and 27 fF on
+``in`` over the old estimates, with 11.2 fF from ``in`` to ``vo`` between the strips of M5.
+
+A trial layout drew each booster unit as two fingers of 6 um with ``g5`` on the shared middle strip,
+and moved the ``g5`` track under the M5 row. ``g5`` fell from 26.4 to 20.3 fF, but range L at ss_hot
+rose only from 3.596 to 3.621 GHz, because the narrower fingers cost about 1.7 % in the transistor
+model, and the drop across R_B at ss_cold fell from 152 to 139 mV. The trial was not taken. Range L
+keeps 2.7 % of margin at ss_hot. Most of what is left on ``g5`` is inside the generated cells.

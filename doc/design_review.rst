@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the requirements and
 the plan. Each finding below has the case that failed, its severity, the fix taken into the design and
 the run or test that covers it now. Cases S1 and S2 came from a second reading of the plan and were
-checked against this revision by simulation. Figures are from the schematic.
+checked by simulation. Cases B1 to B7 came from a reading of the first build, and L2 and L3 from a
+reading of the layout plan. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
+this revision, with ``tia_core`` extracted from its layout and the other blocks on the schematic,
+unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,61 +25,61 @@ checked against this revision by simulation. Figures are from the schematic.
      - Gate lengths chosen from gm/Id sweeps at the planned VGS, VSB and VDS (L = 0.2 um for both).
        The pole derivation carries every device charge, overlaps included.
      - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 1.8 % at every corner), and
-       ac_l at every corner (4.03 GHz worst, ss_hot).
+       ac_l at every corner (3.60 GHz worst, ss_hot).
    * - R2
      - At ss_cold and 1.14 V the drop across R_B collapses and the booster gain with it.
      - high
      - Budget 1.14 V - VGS1 - VGS5 >= 0.10 V at ss_cold with VGS from ``.op``. R_B was lowered to
        790 ohm and M5 moved to L = 0.2 um, which lowers VGS5.
-     - ``headroom`` prints the drop, held by row rb_drop (152 mV at ss_cold). ac_l at ss_cold meets
+     - ``headroom`` prints the drop, held by row rb_drop (151 mV at ss_cold). ac_l at ss_cold meets
        its row. The crossing runs (``make crossings``, see Crossing corners) meet every row, with a
-       drop of at least 236 mV.
+       drop of at least 235 mV.
    * - R3
      - A post-stage pair at gm/Id 6.7 left the tail below VDS,sat + 50 mV at ss_cold.
      - high
      - Pair at gm/Id near 11 with a 1.5 mA tail.
-     - ``headroom`` lists the pair and the tail at every corner (tail margin 152 mV at ss_cold).
+     - ``headroom`` lists the pair and the tail at every corner (tail margin 151 mV at ss_cold).
    * - R4
      - The bias diode's noise, mirrored 16 times, and the vr filter's rhigh added up to 1.3 uA rms.
      - high
-     - An rhigh and 3.75 pF cap_cmim low-pass near 0.8 MHz feeds both input sinks, and the vr filter
-       has 2.2 pF.
-     - noise_h at every corner (0.88 uA rms worst). The list of main contributors belongs to the
-       datasheet, which is not written yet.
+     - An rhigh and 3.75 pF cap_cmim low-pass near 0.8 MHz feeds both input sinks (in ``bias`` since
+       the core was drawn), and the vr filter has 2.2 pF.
+     - noise_h at every corner (0.90 uA rms worst, ss_hot). The list of main contributors belongs to
+       the datasheet, which is not written yet.
    * - R5
      - A plain OTA driving M_C could not hold 20 to 480 uA at both ss_cold and ff_cold, and left a
        systematic offset that moved with the corner.
      - high
      - The OTA drives M_P, matched to its mirror load and mirrored into the input. The replica's
        I_C0/4 sink comes from the same vbl reference.
-     - prbs_h at 10 uA pp at every corner (no errors without mismatch), offset_h and offset_l
-       (-9.8 mV worst), and ``headroom`` lists every OTA device.
+     - prbs_h and prbs_l at 10 uA pp at every corner (no errors without mismatch), offset_h and
+       offset_l (9.1 mV worst at mean and 3 sigma), and ``headroom`` lists every OTA device.
    * - R6
      - On an extracted core, device names change and the booster loops are internal, so headroom and
        loop benches would break after layout.
      - high
      - tia_core brings out ``ins``, ``inr`` and ``inrs``. ``headroom`` finds devices by their
        terminal nets and fails when one is missing.
-     - ``headroom`` and ``stab_rgc`` on the schematic now. The unit tests of the device search cover
-       swapped drain and source and a missing device. The extracted core is not built yet.
+     - ``headroom``, ``rgc`` and ``stab_rgc`` run on the extracted core at every corner. The unit
+       tests of the device search cover swapped drain and source, units of one device and a missing
+       device.
    * - R7
      - rhigh rises 39 % at ss_cold, which cut the offset loop's phase margin to about 53 degrees.
      - medium
      - Output low-pass and mirror poles kept about ten times above the crossing.
-     - stab_loop at every corner (76.9 degrees worst, ss_cold; crossing at most 323 kHz).
+     - stab_loop at every corner (77.0 degrees worst, ss_cold; crossing at most 279 kHz).
    * - R8
      - prbs_h had no DC start, so the loop began 250 uA off and errors counted its settling.
      - medium
      - Every PRBS source starts at the pattern mean for a 2 ns lead-in, and eyes and errors are taken
        over the last of two whole patterns.
-     - prbs_h and eye_l (no errors, eye at least 96 %).
+     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.1 %).
    * - R9
      - Changing rng_h while running corrupts the output until the loop recovers, and no bench saw it.
      - low
      - Range changes are made out of traffic, and the README pin table says so.
-     - Bench ``range_switch`` at tt and ss_cold. It settles within 15 mV in 0.47 to 1.4 us at tt and
-       2.3 to 2.5 us at ss_cold. It is held by the stretch row range_settle (1 us), which is missed
-       and listed.
+     - Bench ``range_switch`` at tt and ss_cold. It settles within 15 mV in 0.44 to 2.53 us over the
+       two corners. It is held by the stretch row range_settle (1 us), which is missed and listed.
    * - R10
      - The bench ``rgc`` was missing from the plan's bench table.
      - low
@@ -86,8 +89,7 @@ checked against this revision by simulation. Figures are from the schematic.
      - At 10 uA pp in range H the signal is about +/-1.9 mV, while the allowed offset is 15 mV. A
        slicer at zero then reads most bits the same, yet prbs_h runs without mismatch and passes.
      - high
-     - The case holds: 20 of 30 mismatch samples at tt give 63 or 64 errors, with an eye of 3.7 to
-       3.9 mV. The pin table states that the next stage must remove up to 15 mV of offset before it
+     - The case holds: 17 of 30 mismatch samples at tt give up to 64 errors. The pin table states that the next stage must remove up to 15 mV of offset before it
        slices. The model's 10 uA sensitivity, with and without the 3-sigma offset, is not built yet.
      - Stretch row function_10u_mismatch (bench prbs_h_10u, 30 samples at tt), listed as missed.
        The model part stands in the open items.
@@ -95,7 +97,70 @@ checked against this revision by simulation. Figures are from the schematic.
      - The binding rows hold with the core extracted, but every bench loads the schematic with
        estimated wire loads, so layout capacitance could take range L below 3.5 GHz unseen.
      - high
-     - The case holds for this revision, where nothing is drawn. Once tia_core is drawn, every
-       binding bench runs at all its corners with the extracted core in place of the schematic and
-       its internal wire estimates.
-     - Open item extracted_rows, with the drawn core.
+     - tia_core is drawn, and every binding bench runs at all its corners with the extracted core in
+       place of the schematic and its internal wire estimates.
+     - Every binding row of the whole run is met with the extracted core. Range L at ss_hot fell
+       from 4.13 GHz (schematic) to 3.60 GHz.
+   * - B1
+     - The design notes gave the noise at tt as 0.76 uA rms, while the tt run printed 0.850 uA (0.760
+       was ss_cold).
+     - low
+     - Every figure of a document is taken from the table of a named run, and the run is named
+       beside it.
+     - noise_h: 0.86 uA rms at tt (``make run``) and 0.90 uA rms at ss_hot in the design notes.
+   * - B2
+     - Headroom was printed at zero photocurrent only. At 250 uA of mean photocurrent the loop sinks
+       about 370 uA, and no run showed the margins there.
+     - medium
+     - ``headroom`` runs at 0 and 250 uA of DC photocurrent with the loop settled, in both ranges. It
+       found the OTA's output side at 39.8 mV at ss_cold, and the OTA was resized (see the design
+       notes).
+     - headroom at every corner: 89.0 mV worst (OTA output side, ss_cold, 250 uA).
+   * - B3
+     - Range L was never run at 10 or 500 uA pp, so an overload or a lost bit at 5 Gb/s in range L
+       would pass every row.
+     - medium
+     - Bench ``prbs_l`` (PRBS7, 5 Gb/s, range L, 10, 100 and 500 uA pp, sliced at zero) with the
+       project row function_l.
+     - function_l at every corner: no errors.
+   * - B4
+     - ``startup`` ramped the supply in range H only, with rng_h held at the final vdd.
+     - low
+     - Start-up in both ranges, with rng_h following the supply ramp.
+     - startup at every corner: 9.1 us worst (ss_hot).
+   * - B5
+     - The offset loop's low-frequency bump reached 1.01 dB in range H at ss_cold, while the stretch
+       row judges peaking at tt across mismatch only.
+     - low
+     - Stretch row, printed.
+     - peaking_h reads 0.85 dB across mismatch at tt. The bump at the other corners is not judged by
+       any row.
+   * - B6
+     - ``benches/fixture_open.inc`` repeated the joins and wire loads of tia_top, so the stability
+       benches could go on testing an old copy.
+     - medium
+     - The joins exist once, in ``tia_chain``, whose ports include the loop inputs. ``tia_top`` ties
+       them, and the open-loop fixture instantiates ``tia_chain`` with its break sources.
+     - At tt on the schematic, stab_loop gave the same figures through ``tia_chain`` as through the
+       old copy (82.0 degrees, 0.19 MHz). stab_rgc moved from 73.5 to 73.4 degrees, because the
+       core's own wire estimates were removed in the same change.
+   * - B7
+     - ``make run`` failed on a fresh clone after printing every row, because signoff shortens the run
+       folder's name and the Makefile read the table from the full name.
+     - medium
+     - The Makefile takes the folder from the last line that signoff prints.
+     - ``make run`` and ``make test`` on a fresh clone with an empty HOME.
+   * - L2
+     - ``rgc`` and ``op_point`` read small-signal values by device name, which extraction renumbers
+       and splits into units, and carried the wire estimates in their equations.
+     - high
+     - Both are command benches that find units by terminal nets, sum them, and take the capacitors
+       on ``in`` and ``g5`` from the netlists.
+     - rgc on the extracted core at every corner (rin_equation 1.3 %, input_pole_equation 1.8 %
+       worst), and its unit tests.
+   * - L3
+     - A configuration of kind analog with no locked limits was expected to fail the lock check.
+     - none
+     - None needed. ``signoff/tia_core.toml`` includes no locked limits and passes the lock check
+       with a note that its limits are its own.
+     - ``signoff run signoff/tia_core.toml``: SIGNOFF PASS.

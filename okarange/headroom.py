@@ -1,11 +1,13 @@
 # Saturation headroom of every biased device
+
+import argparse
 import os
-import re
-import subprocess
-import sys
+
+from okarange.bench import (BenchError, Probes, block_netlists, circuit, deck_text, environment, progress,
+                            run_main, run_ngspice)
 
 # devices meant to be saturated, found by their drain, gate and source nets
-EXPECTED = [
+SATURATED = [
     ("tia_core", "M5", ("vo", "g5", "in")),
     ("tia_core", "M1", ("g5", "ins", "vss")),
     ("tia_core", "M_S", ("in", "vbs", "vss")),
@@ -25,161 +27,122 @@ EXPECTED = [
     ("bias", "vbl branch sink", ("nb1", "ibias", "vss")),
     ("bias", "vbl branch source", ("vbl", "nb1", "vdd")),
 ]
-INSTANCE = {"tia_core": "xcore", "poststage": "xpost", "offset_loop": "xloop", "bias": "xbias"}
 RANGES = (("H", 1), ("L", 0))
+PHOTOCURRENTS_UA = (0, 250)
+
+# The sink stands in for M_C near where the loop settles with no photocurrent (op_point, tt).
+# Photocurrent makes the loop sink that much more, which leaves the core's bias as it is.
+CORE_SINK_UA = 100
+
+CHAIN_TOP = """\
+.include {fixture}
+.param rng=1 ipd=0
+Ipd vdd in dc {{ipd}}
+"""
+
+CORE_TOP = """\
+.param rng=1 isink={sink}u
+Vdd vdd 0 {{vdd}}
+Iref vdd ibias 50u
+Vrng rng 0 {{rng*vdd}}
+Rrng rng rng_h 1k
+Isink in 0 dc {{isink}}
+XCORE vdd 0 in in inr inr rng_h vbs vbl vo vr tia_core
+XPOST vdd 0 vo vr vbn outp outn poststage
+XBIAS vdd 0 ibias vbn vbs vbl bias
+"""
 
 
-class HeadroomError(Exception):
-    pass
+def cases(core):
+    photocurrents = (0,) if core else PHOTOCURRENTS_UA
+    return [(f"{range_name}_{current}uA", range_name, level, current)
+            for range_name, level in RANGES for current in photocurrents]
 
 
-def read_subckts(path):
-    # join continuation lines first
-    with open(path) as stream:
-        lines = []
-        for raw in stream:
-            line = raw.rstrip("\n")
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-
-    # collect MOS instances per subcircuit
-    subckts = {}
-    current = None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1].lower()
-            subckts[current] = []
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword.startswith("x"):
-            model = next((word for word in words[1:] if word.lower().startswith("sg13_lv_")), None)
-            if model:
-                nets = [net.lower() for net in words[1:5]]
-                subckts[current].append((words[0].lower(), model.lower(), nets))
-    return subckts
+def find_units(flat, expected):
+    return [unit for block, label, nets in expected for unit in flat.units(block, label, *nets)]
 
 
-def find_devices(subckts, expected=EXPECTED):
-    # a match takes the gate net and the drain and source nets in either order
-    found = []
-    for block, label, (drain, gate, source) in expected:
-        if block not in subckts:
-            raise HeadroomError(f"subcircuit {block} is not in the netlists")
-        matches = [(name, model) for name, model, nets in subckts[block]
-                   if nets[1] == gate and {nets[0], nets[2]} == {drain, source}]
-        if not matches:
-            raise HeadroomError(f"{block}: no device {label} with drain {drain}, gate {gate}, "
-                                f"source {source}")
-        found += [(block, label, name, model) for name, model in matches]
-    return found
+def control_lines(flat, units, probes, core):
+    # one operating point per range and photocurrent, then every unit's bias
+    g5 = flat.node("tia_core", "g5")
+    tail = flat.node("poststage", "tail")
+    lines = []
+    for case, _, level, current in cases(core):
+        lines += [f"alterparam rng={level}"]
+        if not core:
+            lines += [f"alterparam ipd={current}e-6"]
+        lines += ["reset", "op"]
+        lines += probes.add(f"{case}.vdd", "v(vdd)")
+        lines += probes.add(f"{case}.drop", f"1000*(v(vdd) - v({g5}))")
+        lines += probes.add(f"{case}.tail", f"1000*v({tail})")
+        for index, unit in enumerate(units):
+            lines += probes.add(f"{case}.{index}.vds", unit.probe("vds"))
+            lines += probes.add(f"{case}.{index}.vdss", unit.probe("vdss"))
+    return lines
 
 
-def deck_text(header, netlists, top, devices):
-    lines = ["okarange-tia headroom", f".include {header}"]
-    lines += [f".include {netlist}" for netlist in netlists]
-    lines += [f".include {top}", ".param rng=1",
-              "Vdd vdd 0 {vdd}", "Iref vdd ibias 50u", "Vrng rng 0 {rng*vdd}", "Rrng rng rng_h 1k",
-              "Cpd in 0 250f", "Cloadp outp 0 50f", "Cloadn outn 0 50f",
-              "XDUT vdd 0 in rng_h ibias outp outn tia_top",
-              ".control", "set num_threads=1"]
-    for range_name, level in RANGES:
-        lines += [f"alterparam rng={level}", "reset", "op",
-                  "let drop = 1000*(v(vdd) - v(xdut.xcore.g5))",
-                  "let tailv = 1000*v(xdut.xpost.tail)",
-                  f'echo "node {range_name} $&drop $&tailv"']
-        for index, (block, label, name, model) in enumerate(devices):
-            device = f"@n.xdut.{INSTANCE[block]}.{name}.n{model}"
-            lines += [f"let vds{index} = {device}[vds]", f"let vdss{index} = {device}[vdss]",
-                      f'echo "device {range_name} {index} $&vds{index} $&vdss{index}"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def parse_output(text, devices):
-    # read the node and device lines that the deck echoes
-    nodes, biases = {}, {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] not in (["node"], ["device"]):
-            continue
-        try:
-            if words[0] == "node" and len(words) == 4:
-                nodes[words[1]] = (float(words[2]), float(words[3]))
-            elif words[0] == "device" and len(words) == 5:
-                biases[(words[1], int(words[2]))] = (float(words[3]), float(words[4]))
-            else:
-                raise ValueError
-        except ValueError:
-            raise HeadroomError(f"unparsed line from ngspice: {line!r}") from None
-
-    # check that every range and device is there
+def margins(values, units, core):
+    # margin is |VDS| - |VDS,sat|, so PMOS and reversed units read like NMOS
     results = []
-    for range_name, _ in RANGES:
-        if range_name not in nodes:
-            raise HeadroomError(f"no operating point for range {range_name}")
-        drop, tail = nodes[range_name]
+    for case, range_name, _, current in cases(core):
         rows = []
-        for index, (block, label, name, model) in enumerate(devices):
-            if (range_name, index) not in biases:
-                raise HeadroomError(f"no bias for {block} {label} ({name}) in range {range_name}")
-            vds, vdsat = biases[(range_name, index)]
-            rows.append((block, label, name, abs(vds), abs(vdsat), 1000 * (abs(vds) - abs(vdsat))))
-        results.append((range_name, drop, tail, rows))
+        for index, unit in enumerate(units):
+            vds = abs(values[f"{case}.{index}.vds"])
+            vdsat = abs(values[f"{case}.{index}.vdss"])
+
+            # reject a converged point that no supply could give
+            # A wrong .op once put the mirror node of the offset loop 6 V below vss.
+            if vds > values[f"{case}.vdd"] + 0.05:
+                raise BenchError(f"{case}: {unit.path} has VDS {vds:.3f} V, more than the supply, "
+                                 "so the operating point is false")
+            rows.append((unit, vds, vdsat, 1000 * (vds - vdsat)))
+        results.append((range_name, current, values[f"{case}.drop"], values[f"{case}.tail"],
+                        rows))
     return results
 
 
-def main():
-    root = os.getcwd()
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not (run_dir and netlist and header):
-        raise HeadroomError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER must be set")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m okarange.headroom")
+    parser.add_argument("--core", action="store_true",
+                        help="tia_core alone, with a bench sink in place of the offset loop")
+    args = parser.parse_args(argv)
+    root, run_dir, netlist, header = environment()
+    name = "headroom_core" if args.core else "headroom"
 
-    # take each block from the sign-off netlist, else from its schematic
-    subckts = read_subckts(netlist)
-    netlists = [netlist]
-    for block in INSTANCE:
-        if block not in subckts:
-            schematic = os.path.join(root, "spice", f"{block}.spice")
-            subckts.update(read_subckts(schematic))
-            netlists.append(schematic)
-    devices = find_devices(subckts)
-    print(f"headroom: {len(devices)} devices found in {len(netlists)} netlists", file=sys.stderr)
+    # find the saturated units in the netlists that the deck includes
+    if args.core:
+        blocks = ("tia_core", "poststage", "bias")
+        expected = [entry for entry in SATURATED if entry[0] == "tia_core"]
+        top = CORE_TOP.format(sink=CORE_SINK_UA)
+    else:
+        blocks = ("tia_core", "poststage", "offset_loop", "bias")
+        expected = SATURATED
+        top = CHAIN_TOP.format(fixture=os.path.join(root, "benches", "fixture.inc"))
+    netlists = block_netlists(root, netlist, blocks)
+    flat = circuit(root, netlists, top)
+    units = find_units(flat, expected)
+    progress(name, f"{len(units)} units of {len(expected)} devices in {len(netlists)} netlists")
 
-    # run both ranges
-    deck = os.path.join(run_dir, "headroom.sp")
-    with open(deck, "w") as stream:
-        stream.write(deck_text(header, netlists, os.path.join(root, "spice", "tia_top.spice"),
-                               devices))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, capture_output=True, text=True)
-    log = os.path.join(run_dir, "headroom.log")
-    with open(log, "w") as stream:
-        stream.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*Error|doAnalyses|singular", result.stdout,
-                                           re.M | re.I):
-        raise HeadroomError(f"ngspice failed, see {log}")
+    # run every case in one deck
+    probes = Probes()
+    control = control_lines(flat, units, probes, args.core)
+    deck = deck_text(f"okarange-tia {name}", header, netlists, top, control)
+    output = run_ngspice(deck, run_dir, name, root)
+    values = probes.read(output)
 
-    # print one margin per device and range
-    for range_name, drop, tail, rows in parse_output(result.stdout, devices):
-        print(f"# range {range_name}: R_B drop {drop:.1f} mV, post-stage tail node {tail:.1f} mV")
-        print(f"rb_drop_mv = {drop:.2f}")
-        print(f"tail_mv = {tail:.2f}")
-        for block, label, name, vds, vdsat, margin in rows:
-            print(f"# range {range_name}, {block} {label} ({name}): VDS {vds:.3f} V, "
-                  f"VDS,sat {vdsat:.3f} V")
+    # print one margin per unit and case
+    for range_name, current, drop, tail, rows in margins(values, units, args.core):
+        progress(name, f"range {range_name}, {current} uA: R_B drop {drop:.1f} mV, "
+                       f"post-stage tail {tail:.1f} mV")
+        if not args.core:
+            print(f"rb_drop_mv = {drop:.2f}")
+            print(f"tail_mv = {tail:.2f}")
+        for unit, vds, vdsat, margin in rows:
+            print(f"# range {range_name}, {current} uA, {unit.block} {unit.label} ({unit.path}): "
+                  f"VDS {vds:.3f} V, VDS,sat {vdsat:.3f} V")
             print(f"margin_mv = {margin:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (HeadroomError, OSError) as error:
-        print(f"headroom: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("headroom", main)

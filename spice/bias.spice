@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias vdd vss ibias vbn vbl
+.subckt bias vdd vss ibias vbn vbs vbl
 
 * reference diode
 * 5u/0.5u unit at 50 uA, VGS near 0.40 V and gm/Id near 10, so that mirrors keep VDS,sat under 0.2 V
@@ -17,4 +17,9 @@ XMB4 vbl vbl vss vss sg13_lv_nmos w=2u l=2u ng=1
 * vbn feed
 * about 1 kohm, keeps the ibias pad capacitance apart from the mirror gates
 XRVBN ibias vbn vss rppd w=0.5u l=2u b=0 m=1
+
+* input sink gate filter
+* about 0.8 MHz: keeps the bias diode's noise, mirrored 16 times, out of the signal band
+XRF vbn vbs vss rhigh w=0.5u l=15u b=0 m=1
+XCF vbs vss cap_cmim w=50u l=50u
 .ends bias

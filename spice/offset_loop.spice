@@ -14,14 +14,18 @@ XCLPN inn vss cap_cmim w=11.5u l=11.5u
 XMT tail vbl vss vss sg13_lv_nmos w=0.4u l=2u ng=1
 
 * OTA input pair
-* 20 um^2 for matching, long and narrow for a high VGS so that the drains keep room under the mirror
-XM1 mirror inn tail vss sg13_lv_nmos w=1u l=20u ng=1
-XM2 ota inp tail vss sg13_lv_nmos w=1u l=20u ng=1
+* 24 um^2 for matching, long and narrow for a high VGS so that the drains keep room under the mirror.
+* At 250 uA of photocurrent M_P pulls the OTA output below the mirror, which the output side must
+* still absorb at the slow corners.
+XM1 mirror inn tail vss sg13_lv_nmos w=1.2u l=20u ng=1
+XM2 ota inp tail vss sg13_lv_nmos w=1.2u l=20u ng=1
 
 * OTA mirror load
-* 10 um^2, wide for weak inversion and a low VSG
-XM3 mirror mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-XM4 ota mirror vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+* 40 um^2, wide for weak inversion and a low VSG
+* Keep the fingers at 10 um. Single fingers of 20 um or more sat higher in VSG, which cost the OTA
+* output side 20 to 150 mV of margin at the slow cold corner.
+XM3 mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+XM4 ota mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * integrator
 * 5.2 pF to vss. The node starts low at power-up, so XMP sinks a surge from in while the OTA
@@ -30,7 +34,7 @@ XCI ota vss cap_cmim w=59u l=59u
 
 * correction current source
 * 40 units of the load, 40 uA at balance
-XMP diode ota vdd vdd sg13_lv_pmos w=10u l=1u ng=1 m=40
+XMP diode ota vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=40
 * 3:9 mirror, 120 uA at balance; XMC keeps VDS,sat under 0.3 V at 480 uA
 XMD diode diode vss vss sg13_lv_nmos w=4u l=1u ng=1 m=3
 XMC in gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=9

@@ -1,5 +1,5 @@
 * Regulated-cascode input stage with replica
-.subckt tia_core vdd vss in ins inr inrs rng_h vbn vbl vo vr
+.subckt tia_core vdd vss in ins inr inrs rng_h vbs vbl vo vr
 
 * main common-gate device M5
 * L = 0.2u sits below the short-channel threshold rise, so 100u carries 0.9 mA at VGS5 near 0.47 V
@@ -25,11 +25,6 @@ XRLL nsw vo vss rppd w=4u l=2.8u b=0 m=1
 * It sits at the vdd end, so its drain capacitance stays off vo.
 XMSW nsw rng_h vdd vdd sg13_lv_pmos w=120u l=0.13u ng=12
 
-* sink gate filter
-* about 0.8 MHz: keeps the bias diode's noise, mirrored 16 times, out of the signal band
-XRF vbn vbs vss rhigh w=0.5u l=15u b=0 m=1
-XCF vbs vss cap_cmim w=50u l=50u
-
 * replica, a quarter of the main stage
 * Each device is a quarter of its main one, and each resistor is one unit of four times the main value.
 XM5R vr g5r inr vss sg13_lv_nmos w=25u l=0.2u ng=2
@@ -42,11 +37,4 @@ XMSWR nswr rng_h vdd vdd sg13_lv_pmos w=30u l=0.13u ng=3
 * replica's share of I_C0, three vbl units (30 uA), so that vr equals vo when the loop supplies I_C0
 XMC0R inr vbl vss vss sg13_lv_nmos w=6u l=2u ng=3
 
-* wire loads
-* estimated routing, to be replaced by the extracted core
-XCWIN in vss cparasitic c=10f
-XCWG5 g5 vss cparasitic c=5f
-XCWVO vo vss cparasitic c=8f
-XCWINR inr vss cparasitic c=4f
-XCWVR vr vss cparasitic c=4f
 .ends tia_core

@@ -1,9 +1,13 @@
 * okarange-tia top level
-.subckt tia_top vdd vss in rng_h ibias outp outn
-XCORE vdd vss in in inr inr rng_h vbn vbl vo vr tia_core
+
+* blocks and the wires between them
+* The booster inputs (ins, inrs) and the offset loop's inputs (outpl, outnl) are ports here, so
+* the open-loop benches break the loops on this same level.
+.subckt tia_chain vdd vss in ins inr inrs rng_h ibias outp outn outpl outnl
+XCORE vdd vss in ins inr inrs rng_h vbs vbl vo vr tia_core
 XPOST vdd vss vo vr vbn outp outn poststage
-XLOOP vdd vss outp outn vbl in offset_loop
-XBIAS vdd vss ibias vbn vbl bias
+XLOOP vdd vss outpl outnl vbl in offset_loop
+XBIAS vdd vss ibias vbn vbs vbl bias
 
 * wire loads between blocks
 * estimated routing, kept when the core is drawn
@@ -11,5 +15,11 @@ XCWVO vo vss cparasitic c=10f
 XCWVR vr vss cparasitic c=5f
 XCWIN in vss cparasitic c=5f
 XCWVBN vbn vss cparasitic c=10f
+XCWVBS vbs vss cparasitic c=5f
 XCWVBL vbl vss cparasitic c=5f
+.ends tia_chain
+
+* loops closed
+.subckt tia_top vdd vss in rng_h ibias outp outn
+XCHAIN vdd vss in in inr inr rng_h ibias outp outn outp outn tia_chain
 .ends tia_top

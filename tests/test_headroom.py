@@ -1,95 +1,170 @@
-# headroom bench: device search and margins
+# headroom bench: device search, deck probes and margins
+
+import os
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from okarange import headroom
-from okarange.headroom import HeadroomError, find_devices, parse_output, read_subckts
+from okarange.bench import BenchError, Probes, block_netlists, circuit, run_main
+from okarange.netlist import Circuit, NetlistError, read_file, read_text
 
 CASE = CASES / "headroom_blocks.spice"
+EXTRACTED = CASES / "extracted_core.spice"
 EXPECTED = [
     ("tia_core", "M5", ("vo", "g5", "in")),
     ("tia_core", "M1", ("g5", "ins", "vss")),
     ("bias", "vbl branch source", ("vbl", "nb1", "vdd")),
 ]
+FIXTURE = os.path.join(ROOT, "benches", "fixture.inc")
 
 
-def devices():
-    return find_devices(read_subckts(CASE), EXPECTED)
+def blocks():
+    netlist = read_file(CASE)
+    return Circuit(read_text("X1 vdd 0 in in vo tia_core\nX2 vdd 0 vbl nb1 bias", netlist=netlist))
+
+
+def chain(netlist):
+    top = headroom.CHAIN_TOP.format(fixture=FIXTURE)
+    return circuit(str(ROOT), block_netlists(str(ROOT), str(netlist)), top)
 
 
 def test_finds_devices_with_swapped_drain_and_continuation():
     print("M5 is written with drain and source swapped, M1 over two lines")
-    names = [(block, name, model) for block, label, name, model in devices()]
-    assert names == [("tia_core", "xm5", "sg13_lv_nmos"), ("tia_core", "xm1", "sg13_lv_nmos"),
-                     ("bias", "xmb3", "sg13_lv_pmos"), ("bias", "xmb3b", "sg13_lv_pmos")]
+    units = headroom.find_units(blocks(), EXPECTED)
+    assert [(unit.path, unit.swapped) for unit in units] == [
+        ("x1.xm5", True), ("x1.xm1", False), ("x2.xmb3", False), ("x2.xmb3b", False)]
 
 
 def test_missing_device_fails():
     print("a device that is not in the netlist must fail")
-    with pytest.raises(HeadroomError, match="no device M_S"):
-        find_devices(read_subckts(CASE), EXPECTED + [("tia_core", "M_S", ("in", "vbs", "vss"))])
+    with pytest.raises(NetlistError, match="no device M_S"):
+        headroom.find_units(blocks(), EXPECTED + [("tia_core", "M_S", ("in", "vbs", "vss"))])
 
 
 def test_wrong_gate_fails():
     print("a drain and source pair with another gate is no match")
-    with pytest.raises(HeadroomError, match="no device"):
-        find_devices(read_subckts(CASE), [("tia_core", "M5", ("vo", "ins", "in"))])
+    with pytest.raises(NetlistError, match="no device"):
+        headroom.find_units(blocks(), [("tia_core", "M5", ("vo", "ins", "in"))])
 
 
 def test_missing_block_fails():
-    with pytest.raises(HeadroomError, match="poststage"):
-        find_devices(read_subckts(CASE), [("poststage", "tail", ("tail", "vbn", "vss"))])
+    with pytest.raises(NetlistError, match="poststage"):
+        headroom.find_units(blocks(), [("poststage", "tail", ("tail", "vbn", "vss"))])
 
 
-def ngspice_text(first_vds=0.6, first_vdsat=0.15):
+def test_chain_probes_reach_through_the_hierarchy():
+    print("schematic chain: probes run through xdut.xchain, four cases")
+    flat = chain(ROOT / "spice" / "tia_core.spice")
+    units = headroom.find_units(flat, headroom.SATURATED)
+    lines = headroom.control_lines(flat, units, Probes(), core=False)
+    text = "\n".join(lines)
+    assert "@n.xdut.xchain.xcore.xm5.nsg13_lv_nmos[vdss]" in text
+    assert "@n.xdut.xchain.xloop.xmc.nsg13_lv_nmos[vds]" in text
+    assert "v(xdut.xchain.xcore.g5)" in text and "v(xdut.xchain.xpost.tail)" in text
+    assert text.count("\nop") + text.startswith("op") == 4
+    assert "alterparam ipd=250e-6" in text
+
+
+def test_core_option_on_extracted_units():
+    print("drawn core alone: every unit of the core, both ranges, no loop")
+    top = headroom.CORE_TOP.format(sink=headroom.CORE_SINK_UA)
+    netlists = block_netlists(str(ROOT), str(EXTRACTED), ("tia_core", "poststage", "bias"))
+    flat = circuit(str(ROOT), netlists, top)
+    core = [entry for entry in headroom.SATURATED if entry[0] == "tia_core"]
+    units = headroom.find_units(flat, core)
+    assert len(units) == 16
+    assert units[1].probe("vds") == "@n.xcore.x1.nsg13_lv_nmos[vds]"
+    assert [case[0] for case in headroom.cases(core=True)] == ["H_0uA", "L_0uA"]
+
+
+def ngspice_text(units, first_vds=0.6, first_vdsat=0.15):
     # echo lines as the deck writes them, PMOS values negative
+    biases = [(first_vds, first_vdsat), (0.98, 0.11), (-0.25, -0.19), (-0.65, -0.18)]
     lines = ["Circuit: okarange-tia headroom"]
-    for range_name in ("H", "L"):
-        lines.append(f"node {range_name} 320.5 410.0")
-        lines.append(f"device {range_name} 0 {first_vds} {first_vdsat}")
-        lines.append(f"device {range_name} 1 0.98 0.11")
-        lines.append(f"device {range_name} 2 -0.25 -0.19")
-        lines.append(f"device {range_name} 3 -0.65 -0.18")
+    for case, *_ in headroom.cases(core=False):
+        lines.append(f"probe {case}.vdd 1.2")
+        lines.append(f"probe {case}.drop 320.5")
+        lines.append(f"probe {case}.tail 410.0")
+        for index, (vds, vdsat) in enumerate(biases[:len(units)]):
+            lines.append(f"probe {case}.{index}.vds {vds}")
+            lines.append(f"probe {case}.{index}.vdss {vdsat}")
     return "\n".join(lines)
+
+
+def probed_units():
+    flat = blocks()
+    units = headroom.find_units(flat, EXPECTED)
+    probes = Probes()
+    for case, *_ in headroom.cases(core=False):
+        probes.add(f"{case}.vdd", "0")
+        probes.add(f"{case}.drop", "0")
+        probes.add(f"{case}.tail", "0")
+        for index, _ in enumerate(units):
+            probes.add(f"{case}.{index}.vds", "0")
+            probes.add(f"{case}.{index}.vdss", "0")
+    return units, probes
 
 
 def test_margins_known_answer():
     print("margin is |VDS| - |VDS,sat| in mV, for NMOS and PMOS")
-    results = parse_output(ngspice_text(), devices())
-    assert [result[0] for result in results] == ["H", "L"]
-    range_name, drop, tail, rows = results[0]
+    units, probes = probed_units()
+    results = headroom.margins(probes.read(ngspice_text(units)), units, core=False)
+    assert [(result[0], result[1]) for result in results] == [
+        ("H", 0), ("H", 250), ("L", 0), ("L", 250)]
+    range_name, current, drop, tail, rows = results[0]
     assert (drop, tail) == (320.5, 410.0)
-    margins = [row[-1] for row in rows]
-    assert margins == pytest.approx([450.0, 870.0, 60.0, 470.0])
+    assert [row[-1] for row in rows] == pytest.approx([450.0, 870.0, 60.0, 470.0])
 
 
 def test_margin_sign_and_scale():
     print("a device in triode shows a negative margin, not a mirrored one")
-    rows = parse_output(ngspice_text(first_vds=0.1, first_vdsat=0.2), devices())[0][3]
-    assert rows[0][-1] == pytest.approx(-100.0)
+    units, probes = probed_units()
+    values = probes.read(ngspice_text(units, first_vds=0.1, first_vdsat=0.2))
+    assert headroom.margins(values, units, core=False)[0][4][0][-1] == pytest.approx(-100.0)
+
+
+def test_false_operating_point_fails():
+    print("a VDS larger than the supply means ngspice converged to a false point")
+    units, probes = probed_units()
+    values = probes.read(ngspice_text(units, first_vds=7.58, first_vdsat=0.1))
+    with pytest.raises(BenchError, match="more than the supply"):
+        headroom.margins(values, units, core=False)
 
 
 def test_missing_device_line_fails():
-    text = "\n".join(line for line in ngspice_text().splitlines() if line != "device L 3 -0.65 -0.18")
-    with pytest.raises(HeadroomError, match="range L"):
-        parse_output(text, devices())
-
-
-def test_missing_range_fails():
-    text = "\n".join(line for line in ngspice_text().splitlines() if not line.startswith("node L"))
-    with pytest.raises(HeadroomError, match="range L"):
-        parse_output(text, devices())
+    units, probes = probed_units()
+    text = "\n".join(line for line in ngspice_text(units).splitlines()
+                     if line != "probe L_250uA.3.vds -0.65")
+    with pytest.raises(BenchError, match="L_250uA.3.vds"):
+        probes.read(text)
 
 
 def test_garbled_line_fails():
-    text = ngspice_text().replace("device H 1 0.98 0.11", "device H 1 0.98 nan-ish")
-    with pytest.raises(HeadroomError, match="unparsed"):
-        parse_output(text, devices())
+    units, probes = probed_units()
+    text = ngspice_text(units).replace("probe H_0uA.1.vds 0.98", "probe H_0uA.1.vds nan-ish")
+    with pytest.raises(BenchError, match="unparsed"):
+        probes.read(text)
 
 
 def test_main_without_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(HeadroomError, match="must be set"):
-        headroom.main()
+    with pytest.raises(BenchError, match="must be set"):
+        headroom.main([])
+
+
+def test_main_exits_non_zero_on_missing_device(monkeypatch, tmp_path, capsys):
+    print("a core without M5 stops the bench before ngspice, with exit code 1")
+    netlist = tmp_path / "tia_core.spice"
+    text = EXTRACTED.read_text().replace("vo g5 in vss", "vo g5 in_open vss")
+    netlist.write_text(text.replace("in g5 vo vss", "in_open g5 vo vss"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr("sys.argv", ["headroom", "--core"])
+    with pytest.raises(SystemExit) as stop:
+        run_main("headroom", headroom.main)
+    assert stop.value.code == 1
+    assert "no device M5" in capsys.readouterr().err
