@@ -14,9 +14,9 @@ the chain with the offset loop replaced by a fixed 120 uA sink gave range L 3.46
 The short gate has a higher threshold in this kit, so at the low VGS that the supply allows it needed
 a very wide device, with the junction and overlap capacitance that comes with it. M5 and M1 moved to
 L = 0.2 um (100 um and 48 um) and R_B to 790 ohm. The same runs then gave 4.16 GHz at ss_hot and
-4.28 GHz at ss_cold, and the drop across R_B at ss_cold grew from 0.13 V to 0.14 V. The sign-off run
-with the offset loop in place gives 4.03 GHz at ss_hot, after the range switch was widened (see
-below).
+4.28 GHz at ss_cold, and the drop across R_B at ss_cold grew from 0.13 V to 0.14 V. The schematic
+sign-off run of that revision, with the offset loop in place, gave 4.03 GHz at ss_hot, after the range
+switch was widened (see below). The drawn core gives 3.60 GHz (see Bandwidth lost to the drawn core).
 
 Range L leg not matched
 -----------------------
@@ -83,15 +83,18 @@ bench ``startup`` gives 6.8 us at worst (ss_hot).
 Hazards noted
 -------------
 
-- The OTA input pair has a narrow common-mode window at 1.14 V. It is saturated up to about 1.0 V at
-  the slow corners, and the post-stage output sits near 0.93 V there, which leaves 99.6 mV of margin
-  at ss_cold. A post-stage change that raises its output common mode must be checked against it.
-- In the block's own harness the offset loop's DC gain in range H fell to 24 at ss_cold and 17 at
-  ss_hot with 250 uA of photocurrent, under the 30 that the offset budget asks for, because the OTA
-  output moves toward its tail node. The offset rows are met, and the residual is about 3 mV of
-  outp - outn at 250 uA.
-- I_C settles at 97 uA while the loop's balance point is about 120 uA. The replica's I_C0/4 sink and
-  the main-to-replica ratio do not track exactly, which costs about 0.3 mV of systematic offset.
+- The OTA input pair has a narrow common-mode window at 1.14 V. The post-stage output sits near
+  0.93 V at the slow corners, and the OTA's output side keeps 89.0 mV of margin at ss_cold with 250 uA
+  of photocurrent (whole run of this revision). A post-stage change that raises its output common
+  mode must be checked against it.
+- In the block's own harness, with the first sizing of the OTA, the offset loop's DC gain in range H
+  fell to 24 at ss_cold and 17 at ss_hot with 250 uA of photocurrent, under the 30 that the offset
+  budget asks for, because the OTA output moves toward its tail node. The offset rows are met, and
+  the residual was about 3 mV of outp - outn at 250 uA. The harness was not run again after the OTA
+  was resized.
+- I_C settles at 103 uA at tt (``op_point``, extracted core) while the loop's balance point is about
+  120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly, which costs a
+  small systematic offset.
 
 OTA output side out of saturation under light
 ----------------------------------------------
