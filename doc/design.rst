@@ -97,9 +97,9 @@ input pole            22.36 GHz      22.76 GHz
 ====================  =============  ===========
 
 The operating point behind them is g_m5 = 11.5 mS, g_mb5 = 1.10 mS, g_ds5 = 0.63 mS, g_m1 = 5.48 mS,
-R_B = 782 ohm and R_L = 197 ohm, a booster gain of 3.7, C_in = 574 fF and C_g5 = 224 fF, of which the
-extracted wiring and the photodiode give 293 fF and 23 fF. Over the four corners of the whole run,
-R_in and the pole agree within 1.3 % and 1.8 %.
+R_B = 782 ohm and R_L = 197 ohm, a booster gain of 3.7, C_in = 574 fF and C_g5 = 224 fF. The
+photodiode and the wiring give 293 fF of C_in, and the wiring 23 fF of C_g5. Over the four corners
+of the whole run, R_in and the pole agree within 1.3 % and 1.8 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
 for R_in at the band edge (60 ohm) is missed for this reason, at 64 to 114 ohm.
@@ -148,8 +148,8 @@ DC-offset loop
 --------------
 
 The OTA's input pair is 1.2 um by 20 um and its mirror load 40 um by 1 um in four fingers. The
-OTA's output drives M_P, 40 units of the mirror load. At balance the OTA output equals its mirror voltage, so the correction current is a fixed
-multiple of the OTA tail current. M_P feeds an NMOS diode whose voltage reaches M_C through an rhigh
+OTA's output drives M_P, 40 units of the mirror load. At balance the OTA output equals its mirror
+voltage, so the correction current is a fixed multiple of the OTA tail current. M_P feeds an NMOS diode whose voltage reaches M_C through an rhigh
 and a 16.5 pF cap_cmim. That filter keeps the mirror's noise, multiplied by the 3:1 ratio, out of
 the band.
 
@@ -163,17 +163,17 @@ Booster loops
 
 Bench ``stab_rgc`` opens the main loop at ``ins`` and the replica loop at ``inrs`` with a series
 voltage source. The gate of M1 loads the break point with about 75 fF against an ``in`` node of
-under 100 ohm, so the error of voltage injection is small at the crossing. In the whole run the main loop
-crosses at 2.1 to 3.8 GHz with at least 70.4 degrees (ff_cold, range L), and the replica with at
-least 93.5 degrees.
+under 100 ohm, so the error of voltage injection is small at the crossing. In the whole run the
+main loop crosses at 2.1 to 3.8 GHz with at least 70.4 degrees (ff_cold, range L), and the replica
+with at least 93.5 degrees.
 
 Noise
 -----
 
 Bench ``noise_h`` integrates the input-referred noise of ``.noise`` from 10 MHz to 2 GHz in range H
 at 50 uA: 0.86 uA rms at tt (``make run``) and 0.90 uA rms at ss_hot, the worst of the whole run.
-Both rppd and rhigh show their thermal noise in ``.noise``, so the resistors are counted. The test ``tests/test_kit_noise.py`` holds a lone rppd
-and a lone rhigh to 4kTR within 1 %.
+Both rppd and rhigh show their thermal noise in ``.noise``, so the resistors are counted. The test
+``tests/test_kit_noise.py`` holds a lone rppd and a lone rhigh to 4kTR within 1 %.
 
 Layout
 ------

@@ -102,8 +102,7 @@ def run_ngspice(deck, run_dir, name, root):
     log = os.path.join(run_dir, f"{name}.log")
     with open(path, "w") as stream:
         stream.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=root, capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["ngspice", "-b", path], cwd=root, capture_output=True, text=True)
     with open(log, "w") as stream:
         stream.write(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -3,8 +3,8 @@
 import argparse
 import os
 
-from okarange.bench import (BenchError, Probes, block_netlists, circuit, deck_text, environment, progress,
-                            run_main, run_ngspice)
+from okarange.bench import (BenchError, Probes, block_netlists, circuit, deck_text, environment,
+                            progress, run_main, run_ngspice)
 
 # devices meant to be saturated, found by their drain, gate and source nets
 SATURATED = [
