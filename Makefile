@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_h ac_l noise_h eye_l prbs_h prbs_l prbs_h_10u offset_h offset_l power_l headroom \
-           stab_rgc stab_loop startup rgc range_switch op_point
+           stab_rgc stab_loop startup rgc range_switch model op_point
 STIMULI := benches/prbs7_5g.inc benches/prbs7_2g5.inc
 
 # print the results table of a signoff sim log
@@ -13,7 +13,7 @@ show_table = folder=$$(sed -n 's|.*runs in \(build/signoff/[^ ]*\)$$|\1|p' $(1) 
   test -n "$$folder" && test -f "$$folder/table.md" || { echo "no results table in $(1)"; exit 1; }; \
   echo; cat "$$folder/table.md"
 
-.PHONY: all setup stimuli run plots crossings layout layout-picture test pytest signoff clean
+.PHONY: all setup stimuli run datasheet model-records crossings offset-record layout layout-picture test pytest signoff clean
 
 all: stimuli
 
@@ -36,23 +36,53 @@ run: setup stimuli layout
 	  status=$${PIPESTATUS[0]}; test $$status -eq 0 || exit $$status; \
 	  $(call show_table,build/run_tt.log)
 
-# AC and eye plots of the typical corner for the documents
-plots: setup stimuli layout
-	signoff sim signoff/okarange_tia.toml ac_h ac_l eye_l --corner tt
-	$(PYTHON) -m okarange.plots build/signoff/okarange_tia.sim.ac_h+ac_l+eye_l/spec
+# datasheet and its plots from the last whole sign-off runs (make signoff first)
+SIGNOFF_RUN := build/signoff/okarange_tia
+datasheet:
+	@test -f $(SIGNOFF_RUN)/report.json && test -f build/signoff/tia_core/report.json || \
+	  { echo "no whole sign-off run in build/signoff, run make signoff first"; exit 1; }
+	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --out doc
+	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --core build/signoff/tia_core --out doc/datasheet.rst
+
+# long-PRBS eyes and sensitivity of the model at tt, outside CI
+MODEL_RUN := signoff sim signoff/okarange_tia.toml model --corner tt --samples 0 --out build/signoff/model_tt
+model-records: setup stimuli layout
+	@mkdir -p build
+	@{ echo "command: $(MODEL_RUN)"; echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > build/model_records.log; \
+	  $(MODEL_RUN) 2>&1 | tee -a build/model_records.log; \
+	  status=$${PIPESTATUS[0]}; echo "exit status: $$status" >> build/model_records.log; \
+	  $(PYTHON) -m okarange.model_records build/model_records.log --page doc/model_records.rst \
+	    --eyes doc/model_eyes.png --sensitivity doc/model_sensitivity.png && test $$status -eq 0
 
 # shortest benches at the crossing corners, outside CI, nominal devices
+# Each corner has its own run folder, as one folder would be emptied by the next corner's run.
+# The record is written before the exit status is given, so a failed run is recorded too.
 CROSSINGS := ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := ac_h ac_l noise_h offset_h stab_rgc stab_loop headroom startup
+CROSSING_LOGS := $(CROSSINGS:%=build/crossing_%.log)
 crossings: setup stimuli layout
 	@mkdir -p build
 	@failed=""; for corner in $(CROSSINGS); do \
-	  signoff sim signoff/crossings/okarange_crossings.toml $(CROSSING_BENCHES) \
-	    --corner $$corner --samples 0 2>&1 | tee build/crossing.log; \
-	  test $${PIPESTATUS[0]} -eq 0 || failed="$$failed $$corner"; \
-	  $(call show_table,build/crossing.log); \
+	  log=build/crossing_$$corner.log; \
+	  run="signoff sim signoff/crossings/okarange_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/signoff/crossings/$$corner"; \
+	  { echo "command: $$run"; echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > $$log; \
+	  $$run 2>&1 | tee -a $$log; \
+	  status=$${PIPESTATUS[0]}; echo "exit status: $$status" >> $$log; \
+	  ( $(call show_table,$$log) ) || status=1; \
+	  test $$status -eq 0 || failed="$$failed $$corner"; \
 	done; \
-	test -z "$$failed" || { echo "crossings with a missed row or a failed run:$$failed"; exit 1; }
+	$(PYTHON) -m okarange.record crossings $(CROSSING_LOGS); recorded=$$?; \
+	test -z "$$failed" || { echo "crossings with a missed row or a failed run:$$failed"; exit 1; }; \
+	exit $$recorded
+
+# mismatch record of the offset rows at the typical corner, outside CI
+OFFSET_RUN := signoff sim signoff/okarange_tia.toml offset_h offset_l --corner tt --samples 300
+offset-record: setup layout
+	@mkdir -p build
+	@{ echo "command: $(OFFSET_RUN)"; echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > build/offset_record.log; \
+	  $(OFFSET_RUN) 2>&1 | tee -a build/offset_record.log; \
+	  echo "exit status: $${PIPESTATUS[0]}" >> build/offset_record.log; \
+	  $(PYTHON) -m okarange.record offset build/offset_record.log
 
 # drawn core: Magic script, then the layers Magic leaves out of the GDS
 layout:

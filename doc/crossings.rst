@@ -42,3 +42,6 @@ notes give the change that mended it. The offset loop's phase margin is lowest a
 degrees), where the fast OTA and correction mirror raise the crossing while the wcs rhigh lowers the
 output low-pass and mirror poles. The stretch rows for R_in at the band edge are missed here too, at
 64 to 107 ohm.
+
+The tables of the last run, with its command and date, are on the page Crossing corner record, which
+``make crossings`` writes.

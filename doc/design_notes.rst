@@ -191,3 +191,32 @@ and moved the ``g5`` track under the M5 row. ``g5`` fell from 26.4 to 20.3 fF, b
 rose only from 3.596 to 3.621 GHz, because the narrower fingers cost about 1.7 % in the transistor
 model, and the drop across R_B at ss_cold fell from 152 to 139 mV. The trial was not taken. Range L
 keeps 2.7 % of margin at ss_hot. Most of what is left on ``g5`` is inside the generated cells.
+
+Behavioural model
+-----------------
+
+The first fit of the offset loop's high-pass used s (s + w_a) / (s^2 + s w_0/Q + w_0^2), which has a
+zero at DC. The model bench at tt returned a corner of 0 Hz with Q of 0, because the response does
+not fall to zero: the loop's DC gain is finite, and range H sits at -34 dB at 1 kHz with its phase
+already turning back. The numerator now has a second real zero, (s + w_a)(s + w_b), and the fit lands
+near w_b = 2 pi x 1.9 kHz with 0.02 dB rms of error below 10 MHz in both ranges.
+
+Q was first taken from the mean and sigma of the sampled levels. At 5 Gb/s the peaking of range L
+spreads the ones upward by about 12 % of their level, which that Q counts as noise, so it stopped
+near 8 however large the input, and with the 3-sigma offset Q = 7 was not reached at 500 uA pp. Q is
+now the value whose Gaussian tail gives the record's bit error rate, summed bit by bit from each
+noiseless level at bit centre and the noise sigma from .noise. A level further from the slicer now
+helps, as it does in the circuit.
+
+The slicer took about 25 s for one eye of 100000 bits, because every sample time was looked up by
+search. The records are sampled evenly, so the slicer now interpolates by index on an even time step
+and takes about 5 s.
+
+The planted fault ``poststage_load_half`` writes both post-stage loads at 1.4 um instead of 2.8 um.
+Their end resistance stays, so the gain falls by about 4.8 dB rather than 6 dB, and the model's range
+H transimpedance falls below 46 dBohm only at ff_cold, the corner with the least gain.
+
+The model's range L bandwidth at ss_hot is 3.53 GHz, 2.0 % below the 3.60 GHz of the .ac it was
+fitted to, so its own row keeps only 0.7 % of margin. Two poles and a zero cannot follow the extra
+poles of the circuit beyond the band edge, and the fit from 10 MHz to 1.5 times the -3 dB frequency
+settles a little low there at every corner (1.6 to 3.4 %).

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the requirements and
 the plan. Each finding below has the case that failed, its severity, the fix taken into the design and
 the run or test that covers it now. Cases S1 and S2 came from a second reading of the plan and were
-checked by simulation. Cases B1 to B7 came from a reading of the first build, and L2 and L3 from a
-reading of the layout plan. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
+checked by simulation. Cases B1 to B7 came from a reading of the first build, and L1 to L5 from a
+reading of the layout and model plan. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with ``tia_core`` extracted from its layout and the other blocks on the schematic,
 unless another run is named.
 
@@ -44,8 +44,8 @@ unless another run is named.
      - high
      - An rhigh and 3.75 pF cap_cmim low-pass near 0.8 MHz feeds both input sinks (in ``bias`` since
        the core was drawn), and the vr filter has 2.2 pF.
-     - noise_h at every corner (0.90 uA rms worst, ss_hot). The list of main contributors belongs to
-       the datasheet, which is not written yet.
+     - noise_h at every corner (0.90 uA rms worst, ss_hot). The datasheet plots the input-referred
+       density of both ranges at every corner, from the model bench's .noise.
    * - R5
      - A plain OTA driving M_C could not hold 20 to 480 uA at both ss_cold and ff_cold, and left a
        systematic offset that moved with the corner.
@@ -89,10 +89,12 @@ unless another run is named.
      - At 10 uA pp in range H the signal is about +/-1.9 mV, while the allowed offset is 15 mV. A
        slicer at zero then reads most bits the same, yet prbs_h runs without mismatch and passes.
      - high
-     - The case holds: 17 of 30 mismatch samples at tt give up to 64 errors. The pin table states that the next stage must remove up to 15 mV of offset before it
-       slices. The model's 10 uA sensitivity, with and without the 3-sigma offset, is not built yet.
+     - The case holds: 17 of 30 mismatch samples at tt give up to 64 errors. The pin table states
+       that the next stage must remove up to 15 mV of offset before it slices. The model gives the
+       10 uA sensitivity with and without the 3-sigma offset.
      - Stretch row function_10u_mismatch (bench prbs_h_10u, 30 samples at tt), listed as missed.
-       The model part stands in the open items.
+       The model bench at every corner: at tt, Q = 7 needs 19.5 uA pp in range H with no offset and
+       68.4 uA pp with the 3-sigma offset of 8.9 mV.
    * - S2
      - The binding rows hold with the core extracted, but every bench loads the schematic with
        estimated wire loads, so layout capacitance could take range L below 3.5 GHz unseen.
@@ -150,6 +152,20 @@ unless another run is named.
      - medium
      - The Makefile takes the folder from the last line that signoff prints.
      - ``make run`` and ``make test`` on a fresh clone with an empty HOME.
+   * - L1
+     - The model-moving fault could not be caught as planned. model_bw_l compares the model with the
+       .ac it was fitted to, so both move together, and once the core is drawn a patch to its
+       schematic changes only the LVS reference.
+     - high
+     - The model bench prints the model's own transimpedance and bandwidth per range, held by the
+       project rows model_gain_h, model_band_h, model_gain_l and model_band_l at the
+       specification's limits. The fault ``poststage_load_half`` writes both post-stage loads at
+       half their length, in a block that the model simulates from its schematic.
+     - The fault's entry in ``signoff/okarange_tia.toml``, caught by model_gain_h at ff_cold
+       (45.90 dBohm against 46, clean 50.58 dBohm), while model_bw_l stays met under the fault
+       (2.2 % at ff_cold). The catch is narrow: the fault costs about 4.8 dB, and at tt the model
+       still gives 46.66 dBohm (``signoff sim`` of the model bench on a patched copy at tt and
+       ff_cold).
    * - L2
      - ``rgc`` and ``op_point`` read small-signal values by device name, which extraction renumbers
        and splits into units, and carried the wire estimates in their equations.
@@ -164,3 +180,24 @@ unless another run is named.
      - None needed. ``signoff/tia_core.toml`` includes no locked limits and passes the lock check
        with a note that its limits are its own.
      - ``signoff run signoff/tia_core.toml``: SIGNOFF PASS.
+   * - L4
+     - One nominal operating point gives only the systematic offset, about 0.3 mV, while the
+       transistors reach 9.8 mV at mean and 3 sigma, so a 10 uA sensitivity built on it reports a
+       working link that most mismatch samples miss.
+     - medium
+     - The model bench runs the closed-loop operating point over seeds 1 to 30 with the kit's
+       mismatch sections for the corner, keeps the mean and sigma, and gives the sensitivity with no
+       offset and with the 3-sigma offset.
+     - The model bench at every corner. Its mean and sigma equal those of the offset rows' 30
+       samples at every corner (datasheet, Output offset), because it draws the same mismatch. At
+       tt the input for Q = 7 is 19.5 uA pp in range H with no offset and 68.4 uA pp with 8.9 mV.
+   * - L5
+     - A first-order loop cut cannot show the loop's low-frequency bump, and points far above the
+       band edge bend a whole-sweep fit near it.
+     - low
+     - Z0 is the magnitude at 100 MHz. The loop's high-pass is fitted below 10 MHz as a second-order
+       section, whose numerator has two real zeros because the loop's DC gain is finite. The poles
+       and zero are fitted from 10 MHz to 1.5 times the -3 dB frequency.
+     - model_bw_l at every corner (3.4 % worst, ff_cold). The high-pass fit leaves 0.02 dB rms below
+       10 MHz at tt. pytest cases fit a high-pass with a 0.7 dB bump and a two-pole response with a
+       zero, with known answers.

@@ -114,6 +114,6 @@ def run_ngspice(deck, run_dir, name, root):
 def run_main(name, main):
     try:
         main()
-    except (BenchError, NetlistError, OSError, subprocess.SubprocessError) as error:
+    except (BenchError, NetlistError, OSError, ValueError, subprocess.SubprocessError) as error:
         print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
-# PRBS7 eye slicer
+# Eye slicer
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -9,6 +9,7 @@ from okarange.prbs import PRBS7_PERIOD
 STEPS_PER_BIT = 64
 SEARCH_BITS = 4
 REFINE_STEPS = 32
+CHUNK_SAMPLES = 4_000_000
 
 
 class EyeError(ValueError):
@@ -25,6 +26,7 @@ class EyeResult:
     mean_v: float
     period: int
     closed: bool
+    levels_v: np.ndarray = field(default=None, repr=False, compare=False)
 
 
 def opening_pct(opening_v, zt_mid_ohm, ipp_a):
@@ -32,6 +34,18 @@ def opening_pct(opening_v, zt_mid_ohm, ipp_a):
 
 
 def slice_eye(time_s, v, stimulus, period=None):
+    # pick the judged PRBS7 period of a bench stimulus
+    if period is None:
+        period = int(stimulus.periods) - 1
+    if not 0 <= period < stimulus.periods:
+        raise EyeError(f"period {period} is outside the {stimulus.periods} periods sent")
+    sent = stimulus.bits()[period * PRBS7_PERIOD:(period + 1) * PRBS7_PERIOD]
+    starts = stimulus.bit_start_s(period * PRBS7_PERIOD + np.arange(PRBS7_PERIOD))
+    result = slice_bits(time_s, v, sent, starts, stimulus.bit_s)
+    return replace(result, period=int(period))
+
+
+def slice_bits(time_s, v, sent, starts, bit_s):
     time_s = np.asarray(time_s, dtype=float)
     v = np.asarray(v)
     if np.iscomplexobj(v):
@@ -48,16 +62,15 @@ def slice_eye(time_s, v, stimulus, period=None):
     if np.any(np.diff(time_s) < 0):
         raise EyeError("time does not increase monotonically")
 
-    # pick the judged pattern period
-    if period is None:
-        period = int(stimulus.periods) - 1
-    if not 0 <= period < stimulus.periods:
-        raise EyeError(f"period {period} is outside the {stimulus.periods} periods sent")
-    sent = stimulus.bits()[period * PRBS7_PERIOD:(period + 1) * PRBS7_PERIOD].astype(bool)
-    starts = stimulus.bit_start_s(period * PRBS7_PERIOD + np.arange(PRBS7_PERIOD))
+    # check the judged bits
+    sent = np.asarray(sent).astype(bool)
+    starts = np.asarray(starts, dtype=float)
+    if sent.ndim != 1 or sent.shape != starts.shape:
+        raise EyeError(f"sent bits and bit starts differ in shape: {sent.shape} and {starts.shape}")
+    if sent.all() or not sent.any():
+        raise EyeError("the judged bits need both ones and zeros")
 
     # check that every sample time of the search lies inside the data
-    bit_s = stimulus.bit_s
     step_s = bit_s / STEPS_PER_BIT
     grid = np.arange(SEARCH_BITS * STEPS_PER_BIT) * step_s
     earliest = starts[0]
@@ -66,28 +79,47 @@ def slice_eye(time_s, v, stimulus, period=None):
         raise EyeError(f"sample window {earliest:.6g} s to {latest:.6g} s lies outside the "
                        f"data ({time_s[0]:.6g} s to {time_s[-1]:.6g} s)")
 
+    uniform = _uniform_step(time_s)
+
     def sample(delays):
         times = starts[None, :] + np.asarray(delays)[:, None]
-        return np.interp(times.ravel(), time_s, v).reshape(times.shape)
+        if uniform is None:
+            return np.interp(times.ravel(), time_s, v).reshape(times.shape)
 
-    def openings(samples):
-        return samples[:, sent].min(axis=1) - samples[:, ~sent].max(axis=1)
+        # index arithmetic on an even time step, to avoid a search per sample on long records
+        position = (times - time_s[0]) / uniform
+        index = np.clip(np.floor(position).astype(np.int64), 0, len(v) - 2)
+        fraction = position - index
+        return v[index] * (1 - fraction) + v[index + 1] * fraction
+
+    def statistics(delays):
+        # Go through long records a few delays at a time to bound the memory.
+        chunk = max(1, CHUNK_SAMPLES // len(starts))
+        rows = []
+        for first in range(0, len(delays), chunk):
+            samples = sample(delays[first:first + chunk])
+            ones = samples[:, sent]
+            zeros = samples[:, ~sent]
+            rows.append(np.stack([ones.min(axis=1) - zeros.max(axis=1),
+                                  ones.mean(axis=1) - zeros.mean(axis=1)], axis=1))
+        return np.concatenate(rows)
+
+    def openings(delays):
+        return statistics(delays)[:, 0]
 
     # search four bit periods on the coarse grid
-    coarse_samples = sample(grid)
-    coarse = openings(coarse_samples)
+    coarse_statistics = statistics(grid)
+    coarse = coarse_statistics[:, 0]
     best = int(np.argmax(coarse))
     closed = not coarse[best] > 0
     if closed:
         # A closed or inverted eye has no centre, so the bit alignment comes from
         # the largest difference between the mean one and the mean zero. The sent
         # sign is kept, so an inverted output stays negative and in error.
-        separation = (coarse_samples[:, sent].mean(axis=1)
-                      - coarse_samples[:, ~sent].mean(axis=1))
-        best = int(np.argmax(np.abs(separation)))
+        best = int(np.argmax(np.abs(coarse_statistics[:, 1])))
         tau = grid[best]
     else:
-        tau = _centre(grid, coarse, best, sample, openings, step_s, v)
+        tau = _centre(grid, coarse, best, openings, step_s, v)
 
     # measure at bit centre
     values = sample([tau])[0]
@@ -95,17 +127,26 @@ def slice_eye(time_s, v, stimulus, period=None):
     zeros = values[~sent]
     errors = int(np.count_nonzero(ones <= 0) + np.count_nonzero(zeros >= 0))
 
-    # average over the judged period
-    window = starts[0] + np.arange(PRBS7_PERIOD * STEPS_PER_BIT) * step_s
+    # average over the judged bits
+    window = starts[0] + np.arange(len(starts) * STEPS_PER_BIT) * step_s
     mean_v = float(np.mean(np.interp(window, time_s, v)))
 
     return EyeResult(opening_v=float(ones.min() - zeros.max()), tau_s=float(tau),
                      errors=errors, ones_min_v=float(ones.min()),
                      zeros_max_v=float(zeros.max()), mean_v=mean_v,
-                     period=int(period), closed=closed)
+                     period=0, closed=closed, levels_v=values)
 
 
-def _centre(grid, coarse, best, sample, openings, step_s, v):
+def _uniform_step(time_s):
+    # the time step if the samples are evenly spaced, else None
+    steps = np.diff(time_s)
+    step = (time_s[-1] - time_s[0]) / (len(time_s) - 1)
+    if step > 0 and np.all(np.abs(steps - step) <= 1e-9 * step):
+        return step
+    return None
+
+
+def _centre(grid, coarse, best, openings, step_s, v):
     # Ideal waveforms give a flat top. Take the middle of a run of equal grid
     # points there to avoid parking the sample on the first settled point.
     tolerance = 1e-9 * max(float(np.ptp(v)), 1e-30)
@@ -121,5 +162,5 @@ def _centre(grid, coarse, best, sample, openings, step_s, v):
     # refine a single peak on a finer grid within one step either side
     fine = grid[best] + np.linspace(-step_s, step_s, 2 * REFINE_STEPS + 1)
     fine = fine[(fine >= 0) & (fine <= grid[-1])]
-    detail = openings(sample(fine))
+    detail = openings(fine)
     return fine[int(np.argmax(detail))]

@@ -1,5 +1,7 @@
-# Plots of the typical-corner responses
+# Datasheet plots from a sign-off run
+
 import argparse
+import json
 import os
 import sys
 
@@ -11,63 +13,126 @@ import numpy as np
 from okarange.prbs import Stimulus
 from okarange.rawfile import read_raw
 
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
+RANGES = (("ac_h", "range H", 46, 2.0), ("ac_l", "range L", 40, 3.5))
+EYES = (("prbs_h", "range H, 2.5 Gb/s", 2.5e9), ("prbs_l", "range L, 5 Gb/s", 5e9))
+AMPLITUDES = (("prbs_10u.raw", "10 uA pp"), ("prbs_100u.raw", "100 uA pp"),
+              ("prbs_500u.raw", "500 uA pp"))
 
-def plot_ac(run_dir, out):
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for bench, label in (("ac_h", "range H"), ("ac_l", "range L")):
-        path = os.path.join(run_dir, bench, "tt", "ac.raw")
-        data = read_raw(path)
-        frequency = np.real(data["frequency"])
-        zt = np.abs(data["v(outp)"] - data["v(outn)"])
-        keep = frequency >= 1e5
-        axis.semilogx(frequency[keep], 20 * np.log10(zt[keep]), label=label)
-        print(f"plots: {path}, {len(frequency)} points")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("differential Zt (dBohm)")
-    axis.set_ylim(20, 60)
+
+def progress(message):
+    print(f"okarange.plots: {message}", file=sys.stderr, flush=True)
+
+
+def corners(spec_dir, bench):
+    # nominal corner folders only, mismatch samples left out
+    folder = os.path.join(spec_dir, bench)
+    if not os.path.isdir(folder):
+        raise FileNotFoundError(f"{folder} not found, run the whole sign-off first")
+    found = [name for name in os.listdir(folder)
+             if os.path.isdir(os.path.join(folder, name)) and "_sample_" not in name]
+    return sorted(found, key=lambda name: (CORNER_ORDER + (name,)).index(name))
+
+
+def plot_zt(spec_dir, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, (bench, label, zt_limit, bw_limit) in zip(axes, RANGES):
+        for corner in corners(spec_dir, bench):
+            path = os.path.join(spec_dir, bench, corner, "ac.raw")
+            data = read_raw(path)
+            frequency = np.real(data["frequency"])
+            zt = np.abs(data["v(outp)"] - data["v(outn)"])
+            keep = frequency >= 1e4
+            axis.semilogx(frequency[keep], 20 * np.log10(zt[keep]), label=corner, linewidth=1)
+            progress(f"{path}: {len(frequency)} points")
+
+        # the specification's limits
+        axis.axhline(zt_limit, color="grey", linestyle="--", linewidth=1)
+        axis.axhline(zt_limit - 3, color="grey", linestyle=":", linewidth=1)
+        axis.axvline(bw_limit * 1e9, color="grey", linestyle="--", linewidth=1)
+        axis.set_title(f"{label}: limits {zt_limit} dBohm, {bw_limit} GHz", fontsize=9)
+        axis.set_xlabel("frequency, Hz")
+        axis.set_ylim(15, 60)
+        axis.grid(True, which="both", alpha=0.3)
+    axes[0].set_ylabel("outp - outn over photocurrent, dBohm")
+    axes[1].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
+def plot_noise(spec_dir, out):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in corners(spec_dir, "model"):
+        path = os.path.join(spec_dir, "model", corner, "model.json")
+        with open(path) as stream:
+            density = json.load(stream)["noise_density"]
+        for name, style in (("h", "-"), ("l", "--")):
+            frequency = np.array(density[name]["frequency_hz"])
+            value = np.array(density[name]["input_a_per_root_hz"])
+            axis.loglog(frequency, value * 1e12, style, linewidth=1,
+                        label=f"range {name.upper()}, {corner}")
+        progress(f"{path}: {len(frequency)} points a range")
+    axis.axvspan(10e6, 2e9, color="grey", alpha=0.1)
+    axis.set_xlabel("frequency, Hz")
+    axis.set_ylabel("input-referred noise, pA/rtHz")
+    axis.set_title("input-referred noise density from .noise, 50 uA; shaded: 10 MHz to 2 GHz",
+                   fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    axis.set_title("transimpedance at tt, 50 uA, tia_core extracted")
+    axis.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    figure.savefig(out)
-    print(f"plots: wrote {out}")
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    progress(f"wrote {out}")
 
 
-def plot_eye(run_dir, out):
-    stimulus = Stimulus(5e9, 2)
-    path = os.path.join(run_dir, "eye_l", "tt", "eye.raw")
-    data = read_raw(path)
-    time = data["time"]
-    v = 1000 * (data["v(outp)"] - data["v(outn)"])
+def plot_eyes(spec_dir, out, corner="tt"):
+    figure, axes = plt.subplots(len(EYES), len(AMPLITUDES), figsize=(9, 5.2))
+    for row, (bench, label, rate) in enumerate(EYES):
+        stimulus = Stimulus(rate, 2)
+        for column, (raw, amplitude) in enumerate(AMPLITUDES):
+            path = os.path.join(spec_dir, bench, corner, raw)
+            data = read_raw(path)
+            time = data["time"]
+            v = 1e3 * (data["v(outp)"] - data["v(outn)"])
 
-    # fold the last pattern onto two bit periods
-    start = stimulus.bit_start_s(127)
-    stop = stimulus.bit_start_s(254)
-    keep = (time >= start) & (time <= stop)
-    phase = np.mod(time[keep] - start, 2 * stimulus.bit_s) * 1e12
-    order = np.argsort(time[keep])
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    breaks = np.where(np.diff(phase[order]) < 0)[0] + 1
-    for segment_time, segment_v in zip(np.split(phase[order], breaks),
-                                       np.split(v[keep][order], breaks)):
-        axis.plot(segment_time, segment_v, color="tab:blue", linewidth=0.6, alpha=0.5)
-    print(f"plots: {path}, {int(np.sum(keep))} points folded")
-    axis.set_xlabel("time in two bit periods (ps)")
-    axis.set_ylabel("outp - outn (mV)")
-    axis.set_title("range L eye, 5 Gb/s PRBS7, 100 uA pp, tt, tia_core extracted")
-    axis.grid(True, alpha=0.3)
+            # fold the judged pattern onto two bit periods
+            start = stimulus.bit_start_s(127)
+            stop = stimulus.bit_start_s(254)
+            keep = (time >= start) & (time <= stop)
+            phase = np.mod(time[keep] - start, 2 * stimulus.bit_s) * 1e12
+            breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+            axis = axes[row][column]
+            for segment_time, segment_v in zip(np.split(phase, breaks),
+                                               np.split(v[keep], breaks)):
+                axis.plot(segment_time, segment_v, color="tab:blue", linewidth=0.5, alpha=0.5)
+            axis.set_title(f"{label}, {amplitude}", fontsize=9)
+            axis.tick_params(labelsize=7)
+            axis.grid(True, alpha=0.3)
+            if row == len(EYES) - 1:
+                axis.set_xlabel("time, ps", fontsize=8)
+            if column == 0:
+                axis.set_ylabel("outp - outn, mV", fontsize=8)
+            progress(f"{path}: {int(np.sum(keep))} points folded")
     figure.tight_layout()
-    figure.savefig(out)
-    print(f"plots: wrote {out}")
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    progress(f"wrote {out}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.plots")
-    parser.add_argument("run_dir", help="spec folder of a signoff sim run of ac_h, ac_l and eye_l")
+    parser.add_argument("spec_dir", help="spec folder of a whole signoff run of okarange_tia")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
-    plot_ac(args.run_dir, os.path.join(args.out, "ac_tt.png"))
-    plot_eye(args.run_dir, os.path.join(args.out, "eye_l_tt.png"))
+    try:
+        plot_zt(args.spec_dir, os.path.join(args.out, "zt_corners.png"))
+        plot_noise(args.spec_dir, os.path.join(args.out, "noise_density.png"))
+        plot_eyes(args.spec_dir, os.path.join(args.out, "eyes_tt.png"))
+    except (OSError, ValueError, KeyError) as error:
+        print(f"okarange.plots: error: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -25,6 +25,24 @@ def prbs7():
     return bits
 
 
+# Long patterns: x^n + x^m + 1, with the register and seed of prbs7
+POLYNOMIALS = {7: 6, 15: 14, 31: 28}
+
+
+def prbs(order, count):
+    if order not in POLYNOMIALS:
+        raise ValueError(f"no polynomial for PRBS{order}, only {sorted(POLYNOMIALS)}")
+    if int(count) != count or count < 1:
+        raise ValueError(f"bit count must be a whole number of at least 1, got {count}")
+    tap = order - POLYNOMIALS[order]
+    register = [1] * order
+    bits = np.empty(int(count), dtype=np.int8)
+    for index in range(int(count)):
+        bits[index] = register[index % order]
+        register[index % order] ^= register[(index + tap) % order]
+    return bits
+
+
 @dataclass(frozen=True)
 class Stimulus:
     rate_bps: float

@@ -1,0 +1,483 @@
+# Datasheet from a whole sign-off run
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import re
+import sys
+import textwrap
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+HEADROOM_LINE = re.compile(r"^# range (\w), (\d+) uA, (\S+) (.+?) \(([^)]*)\): VDS ([-\d.]+) V, "
+                           r"VDS,sat ([-\d.]+) V$")
+COMMAND_BENCHES = ("headroom", "rgc", "model")
+TABLE = "\0"
+WIDTH = 100
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"okarange.datasheet: {message}", file=sys.stderr, flush=True)
+
+
+class Run:
+    """Figures of one whole sign-off run, read from its folder."""
+
+    def __init__(self, folder, core_folder):
+        self.folder = folder
+        self.spec = os.path.join(folder, "spec")
+        report_path = os.path.join(folder, "report.json")
+        self.report = read_json(report_path)
+        self.finished = datetime.datetime.fromtimestamp(os.path.getmtime(report_path),
+                                                        datetime.timezone.utc)
+        self.rows = read_values(os.path.join(self.spec, "values.csv"))
+        self.core_folder = core_folder
+        self.core = read_json(os.path.join(core_folder, "report.json"))
+
+    def row(self, name):
+        if name not in self.rows:
+            raise DatasheetError(f"row {name} has no values in {self.spec}/values.csv")
+        return self.rows[name]
+
+    def at_corners(self, name, pick=None):
+        # one value a corner, or the pick of several (the worst of a bench's printed list)
+        values = {}
+        for where, value in self.row(name):
+            values.setdefault(where, []).append(value)
+        missing = [corner for corner in CORNERS if corner not in values]
+        if missing:
+            raise DatasheetError(f"row {name} has no value at {', '.join(missing)}")
+        if pick is None and any(len(values[corner]) != 1 for corner in CORNERS):
+            raise DatasheetError(f"row {name} has several values at a corner")
+        return [(pick or min)(values[corner]) for corner in CORNERS]
+
+    def printed(self, bench, corner, name):
+        # every value a bench printed under a name at one corner
+        log = "command.log" if bench in COMMAND_BENCHES else "run.log"
+        path = os.path.join(self.spec, bench, corner, log)
+        values = []
+        for line in read_lines(path):
+            match = FIGURE_LINE.match(line)
+            if match and match.group(1) == name:
+                values.append(number(match.group(2), path))
+        if not values:
+            raise DatasheetError(f"{path} prints no {name}")
+        return values
+
+    def printed_at_corners(self, bench, name, pick=min):
+        return [pick(self.printed(bench, corner, name)) for corner in CORNERS]
+
+    def model(self, corner):
+        return read_json(os.path.join(self.spec, "model", corner, "model.json"))
+
+    def headroom(self):
+        # least margin of each device over ranges, photocurrents and corners
+        devices = {}
+        for corner in CORNERS:
+            path = os.path.join(self.spec, "headroom", corner, "command.log")
+            lines = read_lines(path)
+            count = 0
+            for index, line in enumerate(lines):
+                match = HEADROOM_LINE.match(line)
+                if not match:
+                    continue
+                following = FIGURE_LINE.match(lines[index + 1]) if index + 1 < len(lines) else None
+                if not following or following.group(1) != "margin_mv":
+                    raise DatasheetError(f"{path}: no margin after {line!r}")
+                range_name, current, block, label = match.group(1, 2, 3, 4)
+                margin = number(following.group(2), path)
+                key = (block, label)
+                where = f"{corner}, range {range_name}, {current} uA"
+                if key not in devices or margin < devices[key][0]:
+                    devices[key] = (margin, where, float(match.group(6)), float(match.group(7)))
+                count += 1
+            if not count:
+                raise DatasheetError(f"{path} holds no device margins")
+        return devices
+
+
+def read_json(path):
+    try:
+        with open(path) as stream:
+            return json.load(stream)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
+def read_lines(path):
+    try:
+        with open(path, errors="replace") as stream:
+            return stream.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
+def read_values(path):
+    rows = {}
+    try:
+        with open(path, newline="") as stream:
+            for entry in csv.DictReader(stream):
+                rows.setdefault(entry["row"], []).append((entry["where"],
+                                                          number(entry["value"], path)))
+    except (OSError, KeyError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    return rows
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {text} is not a finite number")
+    return value
+
+
+def table(header, rows):
+    rows = [[str(item) for item in row] for row in rows]
+    widths = [max(len(item) for item in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(items):
+        return "  ".join(item.ljust(width) for item, width in zip(items, widths)).rstrip()
+
+    return [TABLE + item for item in [rule, line(header), rule] + [line(row) for row in rows] + [rule]] + [""]
+
+
+def fixed(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def span_row(name, range_name, values, digits, unit, limit, source):
+    # least, typical (tt) and greatest over the four corners
+    return [name, range_name, fixed(min(values), digits), fixed(values[0], digits),
+            fixed(max(values), digits), unit, limit, source]
+
+
+INTRO = """\
+okarange-tia is a photodiode transimpedance front end for a short-reach optical receive lane on
+IHP SG13G2. It turns the photocurrent of a 250 fF photodiode into a differential voltage for the
+limiting amplifier that follows. You choose between two ranges with the pin rng_h. Range H gives
+high gain for 2.5 Gb/s and range L wide band for 5 Gb/s.
+
+The input is a regulated cascode, whose booster lowers the input resistance so that the
+photodiode's capacitance does not set the bandwidth. A quarter-scale replica of the input stage
+sets the reference of a resistively loaded differential post-stage, and a DC-offset loop sinks a
+correction current at the input until the output offset is gone. The IP has no logic: rng_h drives
+the range switches of the main and replica loads directly, so there is no logic bench, reset test
+or digital flow.
+"""
+
+PINS = [
+    ("in", "input", "photodiode anode. The photocurrent flows into this pin."),
+    ("rng_h", "input", "range select, CMOS level. vdd selects range H, vss range L."),
+    ("ibias", "input", "50 uA reference current, sunk by the IP"),
+    ("outp, outn", "output", "differential output. outp - outn rises with photocurrent."),
+    ("vdd", "supply", "1.14 to 1.26 V"),
+    ("vss", "ground", ""),
+]
+
+CONDITIONS = [
+    ("supply voltage", "1.14", "1.2", "1.26", "V"),
+    ("temperature", "-20", "27", "85", "C"),
+    ("photodiode capacitance", "", "250", "", "fF"),
+    ("photocurrent, peak to peak", "10", "", "500", "uA"),
+    ("reference current into ibias", "", "50", "", "uA"),
+    ("load on outp and on outn", "", "50", "", "fF"),
+]
+
+def use_text(run):
+    settle = [value for _, value in run.row("range_settle")]
+    offsets = [abs(value) for row in ("offset_h", "offset_l") for _, value in run.row(row)]
+    half_swing = 10 ** (run.at_corners("zt_h")[0] / 20) * 10e-6 / 2
+    return f"""\
+Connect the photodiode between vdd and in, so that its current flows into in. The offset loop
+takes the mean photocurrent away, so you need no coupling capacitor. Feed ibias from a 50 uA
+reference.
+
+Set rng_h before traffic starts. After a change of range the offset loop must settle again, which
+took {min(settle) / 1e3:.2f} to {max(settle) / 1e3:.2f} us to come within 15 mV (range_switch at tt
+and ss_cold), so change the range only between bursts.
+
+The output is not trimmed. Its offset reaches {max(offsets):.1f} mV at mean plus 3 sigma,
+more than half the swing at 10 uA pp ({1e3 * half_swing:.1f} mV in range H at tt), so the stage that
+follows must remove the offset before it slices. The model's sensitivity below shows what an
+untrimmed offset costs.
+"""
+
+
+def write(run, path, pictures):
+    when = run.finished.strftime("%Y-%m-%d %H:%M UTC")
+    source = (f"the whole sign-off run ``signoff run signoff/okarange_tia.toml`` that finished on "
+              f"{when}, verdict {run.report.get('verdict', 'unknown')}")
+    lines = [f".. Generated by python3 -m okarange.datasheet {run.folder}; do not edit.", "",
+             "okarange-tia datasheet", "======================", ""]
+    lines += INTRO.splitlines() + [""]
+
+    # pins and conditions
+    lines += ["Pins", "----", ""]
+    lines += table(("pin", "direction", "use"), PINS)
+    lines += ["Operating conditions", "--------------------", ""]
+    lines += table(("condition", "min", "typ", "max", "unit"), CONDITIONS)
+    lines += ["Using the front end", "-------------------", ""] + use_text(run).splitlines() + [""]
+
+    # performance
+    lines += ["Performance", "-----------", "",
+              f"Every figure below comes from {source}. That run simulates the top level with "
+              "``tia_core`` extracted from its layout and the other blocks from their schematics, "
+              "with estimated wire loads between blocks. Min and max are taken over the four "
+              "corners tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and "
+              "ff_cold (1.26 V, -20 C), with nominal devices unless mismatch is named, and typ is "
+              "tt. The source column says which bench printed the figure. The model's own "
+              "figures follow in a section of their own.", ""]
+    extracted = "extracted core"
+    rows = [
+        span_row("transimpedance at 100 MHz", "H", run.at_corners("zt_h"), 1, "dBohm",
+                 ">= 46", f"{extracted}, ac_h"),
+        span_row("transimpedance at 100 MHz", "L", run.at_corners("zt_l"), 1, "dBohm",
+                 ">= 40", f"{extracted}, ac_l"),
+        span_row("-3 dB bandwidth", "H", run.at_corners("bw_h"), 2, "GHz", ">= 2.0",
+                 f"{extracted}, ac_h"),
+        span_row("-3 dB bandwidth", "L", run.at_corners("bw_l"), 2, "GHz", ">= 3.5",
+                 f"{extracted}, ac_l"),
+        span_row("gain peaking", "H", run.printed_at_corners("ac_h", "peaking_db"), 2, "dB", "",
+                 f"{extracted}, ac_h"),
+        span_row("gain peaking", "L", run.printed_at_corners("ac_l", "peaking_db"), 2, "dB", "",
+                 f"{extracted}, ac_l"),
+        ["gain peaking, 30 mismatch samples", "H", "", "", fixed(max(
+            value for _, value in run.row("peaking_h")), 2), "dB", "<= 1 (stretch)",
+         f"{extracted}, ac_h at tt"],
+        ["gain peaking, 30 mismatch samples", "L", "", "", fixed(max(
+            value for _, value in run.row("peaking_l")), 2), "dB", "<= 1 (stretch)",
+         f"{extracted}, ac_l at tt"],
+        span_row("R_in at low frequency", "H", run.printed_at_corners("rgc", "rin_ac_ohm"), 1,
+                 "ohm", "", f"{extracted}, rgc"),
+        span_row("R_in at the -3 dB frequency", "H", run.at_corners("rin_edge_h"), 1, "ohm",
+                 "<= 60 (stretch)", f"{extracted}, ac_h"),
+        span_row("R_in at the -3 dB frequency", "L", run.at_corners("rin_edge_l"), 1, "ohm",
+                 "<= 60 (stretch)", f"{extracted}, ac_l"),
+        span_row("input noise, 10 MHz to 2 GHz", "H", run.at_corners("noise_h"), 2, "uA rms",
+                 "<= 1.6", f"{extracted}, noise_h"),
+        span_row("input noise, 10 MHz to 2 GHz", "L",
+                 run.printed_at_corners("model", "in_rms_l_ua", max), 2, "uA rms", "",
+                 f"{extracted}, .noise in the model bench"),
+        span_row("vertical eye, 5 Gb/s, 100 uA pp", "L", run.at_corners("eye_l"), 1, "%",
+                 ">= 60", f"{extracted}, eye_l"),
+        span_row("bit errors, 10, 100 and 500 uA pp", "H", run.at_corners("function", max), 0, "",
+                 "0", f"{extracted}, prbs_h"),
+        span_row("bit errors, 10, 100 and 500 uA pp", "L", run.at_corners("function_l", max), 0, "",
+                 "0", f"{extracted}, prbs_l"),
+        ["supply power, idle, 1.2 V", "L", "", fixed(run.row("power_l")[0][1], 2), "", "mW",
+         "<= 9", f"{extracted}, power_l at tt"],
+    ]
+    lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
+    lines += [f".. image:: {pictures['zt']}", "",
+              "Transimpedance of both ranges at the four corners, 50 uA of photocurrent, with "
+              "the limits of the specification dashed and 3 dB below the gain limit dotted.", "",
+              f".. image:: {pictures['noise']}", "",
+              "Input-referred noise density of both ranges at the four corners.", "",
+              f".. image:: {pictures['eyes']}", "",
+              "Eyes at tt of the last PRBS7 period of prbs_h and prbs_l at 10, 100 and 500 uA "
+              "pp.", ""]
+
+    # offset
+    lines += offset_section(run)
+
+    # loops, start-up and range change
+    lines += ["Loops, start-up and range change", "--------------------------------", ""]
+    rows = [
+        span_row("booster loop phase margin", "both", run.at_corners("rgc_pm", min), 1, "deg",
+                 ">= 45", f"{extracted}, stab_rgc"),
+        span_row("offset loop phase margin", "both", run.at_corners("loop_pm", min), 1, "deg",
+                 ">= 60", f"{extracted}, stab_loop"),
+        span_row("offset loop low corner", "both", run.at_corners("loop_corner", max), 3, "MHz",
+                 "<= 1", f"{extracted}, stab_loop"),
+        span_row("start-up to 15 mV of the final output", "both", run.at_corners("startup", max), 1,
+                 "us", "<= 20", f"{extracted}, startup"),
+    ]
+    settle = [value for _, value in run.row("range_settle")]
+    settle_tt = [value for where, value in run.row("range_settle") if where == "tt"]
+    if not settle_tt:
+        raise DatasheetError("row range_settle has no value at tt")
+    rows.append(["settling to 15 mV after a range change", "both", fixed(min(settle), 0),
+                 fixed(max(settle_tt), 0), fixed(max(settle), 0), "ns", "<= 1000 (stretch)",
+                 f"{extracted}, range_switch at tt and ss_cold"])
+    lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
+    lines += ["The loop figures are the worst over both ranges and over 0 and 250 uA of DC "
+              "photocurrent. Start-up ramps the supply with rng_h following it, in both ranges. "
+              "The range change is timed in both directions.", ""]
+
+    # headroom
+    lines += ["Saturation margin", "-----------------", "",
+              "Each device meant to be saturated keeps VDS - VDS,sat above the limit of 50 mV. "
+              "The table gives the least margin of each device over both ranges, 0 and 250 uA of "
+              "DC photocurrent and the four corners, from the headroom bench of the same run "
+              "(extracted core).", ""]
+    rows = [[block, label, fixed(margin, 1), where]
+            for (block, label), (margin, where, _, _) in sorted(run.headroom().items(),
+                                                                key=lambda item: item[1][0])]
+    lines += table(("block", "device", "least margin, mV", "where"), rows)
+
+    # model
+    lines += model_section(run, pictures)
+
+    # layout
+    core_finished = datetime.datetime.fromtimestamp(
+        os.path.getmtime(os.path.join(run.core_folder, "report.json")), datetime.timezone.utc)
+    area = run.core["figures"].get("tia_core.area_um2")
+    wiring = run.core["figures"].get("tia_core.wiring_fF")
+    if area is None or wiring is None:
+        raise DatasheetError("the drawn core's report gives no area or wiring capacitance")
+    lines += ["Layout", "------", "",
+              f"The drawn core holds the input stage, its replica and both loads. Its area is "
+              f"{area:.0f} um^2 and its extracted wiring adds {wiring:.1f} fF (``signoff run "
+              f"signoff/tia_core.toml`` that finished on {core_finished:%Y-%m-%d %H:%M UTC}, "
+              f"verdict {run.core.get('verdict', 'unknown')}, which also checks DRC and LVS). "
+              "The area is reported "
+              "only. Each matched group is one row of seven equal units, a dummy at each end and "
+              "the replica at the centre, so a linear gradient along the row cancels between "
+              "main and replica.", "",
+              f".. image:: {pictures['layout']}", ""]
+
+    with open(path, "w") as stream:
+        stream.write("\n".join(wrapped(lines)) + "\n")
+    progress(f"wrote {path}")
+
+
+def wrapped(lines):
+    # fill every paragraph to the page width, tables and directives as they are
+    result = []
+    paragraph = []
+    for line in lines + [""]:
+        if line.startswith(TABLE) or line.startswith("..") or not line.strip():
+            if paragraph:
+                result += textwrap.wrap(" ".join(paragraph), WIDTH, break_on_hyphens=False)
+                paragraph = []
+            result.append(line.removeprefix(TABLE))
+        elif set(line) <= set("=-") or (result and not result[-1].strip() and len(line) < 40
+                                         and not paragraph):
+            result.append(line)
+        else:
+            paragraph.append(line.strip())
+    while result and not result[-1]:
+        result.pop()
+    return result
+
+
+def offset_section(run):
+    lines = ["Output offset", "-------------", "",
+             "The offset is untrimmed, with the loop closed. The rows take 30 mismatch samples "
+             "(seeds 1 to 30) at each corner. The model bench runs the same closed-loop operating "
+             "point over the same seeds with the kit's mismatch sections, so its mean and sigma "
+             "sit beside the rows' own. The limit of 15 mV holds for mean plus and minus 3 "
+             "sigma.", ""]
+    rows = []
+    for range_name, row in (("H", "offset_h"), ("L", "offset_l")):
+        ends = {}
+        for where, value in run.row(row):
+            corner = where.split(",")[0].strip()
+            ends.setdefault(corner, []).append(value)
+        for corner in CORNERS:
+            if len(ends.get(corner, [])) != 2:
+                raise DatasheetError(f"row {row} at {corner} needs mean - 3 sigma and mean + 3 "
+                                     f"sigma, found {ends.get(corner)}")
+            low, high = sorted(ends[corner])
+            model = run.model(corner)["ranges"][range_name.lower()]
+            rows.append([range_name, corner, fixed((low + high) / 2, 2),
+                         fixed((high - low) / 6, 2), fixed(low, 2), fixed(high, 2),
+                         fixed(1e3 * model["offset_mean_v"], 2),
+                         fixed(1e3 * model["offset_sigma_v"], 2)])
+    lines += table(("range", "corner", "mean, mV", "sigma, mV", "mean - 3 sigma",
+                    "mean + 3 sigma", "model mean", "model sigma"), rows)
+    lines += ["The mean and sigma of the rows are recovered from the mean - 3 sigma and mean + 3 "
+              "sigma that signoff records. The model's agree with them to every digit shown, "
+              "because the model bench draws the same mismatch. A record of 300 samples at tt is "
+              "on the page Offset across mismatch (``make offset-record``).", ""]
+    return lines
+
+
+def model_section(run, pictures):
+    lines = ["Behavioural model", "-----------------", "",
+             "The model bench fits, for each range, ``Z(s) = Z0 (1 + s/w_z) / (1 + s/(Q w_p) + "
+             "s^2/w_p^2)`` times a second-order high-pass for the offset loop to the .ac of the "
+             "top level at each corner, with the core extracted. Z0 is the magnitude of Z at 100 MHz. The "
+             "high-pass is fitted below 10 MHz and the poles and zero from 10 MHz to 1.5 times the "
+             "-3 dB frequency. The model also holds the noise from .noise, the offset over 30 "
+             "seeds and a compression curve from a DC sweep of photocurrent with the loop held. "
+             "Its own transimpedance and bandwidth are held to the specification's limits, and its "
+             "range L bandwidth must lie within 10 % of the .ac.", ""]
+    rows = []
+    for corner in CORNERS:
+        def printed(name):
+            return run.printed("model", corner, name)[0]
+
+        rows.append([corner, fixed(printed("zt_h_db"), 1), fixed(printed("bw_h_ghz"), 2),
+                     fixed(printed("zt_l_db"), 1), fixed(printed("bw_l_ghz"), 2),
+                     fixed(printed("bw_l_error_pct"), 1), fixed(printed("low_cut_h_khz"), 0),
+                     fixed(printed("low_cut_l_khz"), 0)])
+    lines += table(("corner", "Zt H, dBohm", "BW H, GHz", "Zt L, dBohm", "BW L, GHz",
+                    "BW L error, %", "low cut H, kHz", "low cut L, kHz"), rows)
+
+    # sensitivity
+    lines += ["Sensitivity is the photocurrent for Q = 7 (bit error rate 1e-12) with the slicer at "
+              "zero. It is computed on a PRBS15 segment of 100000 bits through the model, with the "
+              "output noise from .noise, once with no offset and once with the end of mean plus or "
+              "minus 3 sigma of the model's offset further from zero.", ""]
+    rows = []
+    for corner in CORNERS:
+        sensitivity = run.model(corner)["sensitivity"]
+        for name in ("h", "l"):
+            found = sensitivity[name]
+            rows.append([corner, name.upper(), fixed(found["q_10u"], 2),
+                         microamps(found["ipp_a"]), fixed(1e3 * found["offset_v"], 2),
+                         microamps(found["ipp_offset_a"])])
+    lines += table(("corner", "range", "Q at 10 uA pp", "input for Q = 7", "offset, mV",
+                    "input for Q = 7 with offset"), rows)
+    highest = max(run.model(corner)["sensitivity"][name]["q_10u"]
+                  for corner in CORNERS for name in ("h", "l"))
+    if highest < 7:
+        lines += [f"At 10 uA pp the model's Q is {highest:.1f} or less, so the specification's "
+                  "smallest input gives no errors in the 127 judged bits of the transistor runs but "
+                  "would not reach a bit error rate of 1e-12."]
+    lines += ["The long-PRBS eyes and the sensitivity against offset are on the page Long-PRBS "
+              "records of the model (``make model-records``).", ""]
+    return lines
+
+
+def microamps(value):
+    if value == "inf":
+        return "not reached at 500"
+    return f"{float(value) * 1e6:.1f} uA"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m okarange.datasheet",
+                                     description="Write the datasheet from a whole sign-off run.")
+    parser.add_argument("run", help="folder of the whole signoff run of okarange_tia")
+    parser.add_argument("--core", default="build/signoff/tia_core",
+                        help="folder of the signoff run of tia_core")
+    parser.add_argument("--out", default="doc/datasheet.rst", help="page to write")
+    args = parser.parse_args(argv)
+    pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
+                "layout": "tia_core_layout.png"}
+    try:
+        run = Run(args.run, args.core)
+        progress(f"{args.run}: verdict {run.report.get('verdict')}, "
+                 f"{sum(len(values) for values in run.rows.values())} values")
+        write(run, args.out, pictures)
+    except DatasheetError as error:
+        print(f"okarange.datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,13 +18,15 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
 
 ## Status
 
-Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model and its planted fault are not built yet. These open items are listed in `signoff/pending`, which CI prints.
+Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. The IP has no logic: `rng_h` drives the range switches directly, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The verdict is `SIGNOFF PASS` for the drawn core (`signoff/tia_core.toml`) and `SIGNOFF OPEN` for the whole front end (`signoff/okarange_tia.toml`), because the model's row is open.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Four stretch rows are missed and stay listed in `signoff/pending`, which CI prints.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision. `tia_core` is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds.
+The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision (the same run as the datasheet's). `tia_core` is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds. The model rows judge the model that the bench `model` fits to the same transistors at each corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -44,7 +46,11 @@ The figures below come from the whole `signoff run signoff/okarange_tia.toml` of
 | DC-offset loop phase margin | >= 60 deg | 77.0 deg | ss_cold | met |
 | DC-offset loop low corner | <= 1 MHz | 0.24 MHz | ff_cold | met |
 | start-up, both ranges | <= 20 us | 9.1 us | ss_hot | met |
-| model against transistors, range L bandwidth | <= 10 % | none | | open, the model is not built |
+| model against transistors, range L bandwidth | <= 10 % | 3.4 % | ff_cold | met |
+| model transimpedance, range H | >= 46 dBohm | 50.6 dBohm | ff_cold | met |
+| model bandwidth, range H | >= 2.0 GHz | 2.54 GHz | ss_hot | met |
+| model transimpedance, range L | >= 40 dBohm | 44.9 dBohm | ff_cold | met |
+| model bandwidth, range L | >= 3.5 GHz | 3.53 GHz | ss_hot | met |
 | peaking, range H (stretch) | <= 1 dB | 0.85 dB | tt, mismatch | met |
 | peaking, range L (stretch) | <= 1 dB | 0.78 dB | tt, mismatch | met |
 | R_in at the band edge (stretch) | <= 60 ohm | 98 ohm (H), 114 ohm (L) | ss_hot | missed |
@@ -81,14 +87,23 @@ make run     # installs the Python packages, draws the core, simulates every ben
 make test    # the CI check: draws the core, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. `make run` takes about six minutes on 8 cores and `make test` about ten. `make crossings` runs the shortest benches at the crossing corners (doc/crossings.rst). CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`.
+`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. `make run` takes about eight minutes on 8 cores and `make test` about fifteen. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`.
+
+Records too long for CI are make targets that write their results, failures included, to doc/ with the run that made them:
+
+| target | record |
+|---|---|
+| `make offset-record` | the offset rows over 300 mismatch seeds at tt (doc/offset_record.rst) |
+| `make crossings` | the shortest benches at the crossing corners (doc/crossings_record.rst, discussed in doc/crossings.rst) |
+| `make model-records` | the model's PRBS15 and PRBS31 eyes of 100000 bits and its sensitivity against offset (doc/model_records.rst) |
+| `make datasheet` | the datasheet and its plots, from the last whole sign-off runs (`make signoff` first) |
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias, and tia_top.spice, whose tia_chain joins them |
 | benches/ | ngspice testbenches, one for each figure, and the generated PRBS7 sources |
 | layout/ | the Magic script of the drawn core, the EXTBlock step and the layout picture script |
-| okarange/ | raw-file reader, PRBS7 stimulus, eye slicer, bench post-processing, and the command benches headroom, rgc and op_point, which find devices by their terminal nets |
+| okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
 | signoff/ | the sign-off configurations (the whole front end, and the drawn core), the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | doc/ | design, layout and crossing notes, the review table, the failures met on the way, and the plots |
