@@ -4,11 +4,13 @@ import argparse
 import csv
 import datetime
 import json
-import math
 import os
 import re
 import sys
 import textwrap
+
+from okarange.model_records import microamps
+from okarange.record import RecordError, number
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -129,16 +131,6 @@ def read_values(path):
     except (OSError, KeyError) as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
     return rows
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text} is not a finite number")
-    return value
 
 
 def table(header, rows):
@@ -452,12 +444,6 @@ def model_section(run, pictures):
     return lines
 
 
-def microamps(value):
-    if value == "inf":
-        return "not reached at 500"
-    return f"{float(value) * 1e6:.1f} uA"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.datasheet",
                                      description="Write the datasheet from a whole sign-off run.")
@@ -473,7 +459,7 @@ def main(argv=None):
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "
                  f"{sum(len(values) for values in run.rows.values())} values")
         write(run, args.out, pictures)
-    except DatasheetError as error:
+    except (DatasheetError, RecordError) as error:
         print(f"okarange.datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,65 @@
+# datasheet reader tests on a small made-up run folder
+
+import json
+
+import pytest
+
+from okarange.datasheet import CORNERS, DatasheetError, Run
+
+HEADROOM = """\
+headroom: 2 units of 2 devices in 4 netlists
+# range H, 0 uA, tia_core M5 (xdut.xchain.xcore.xm5): VDS 0.613 V, VDS,sat 0.149 V
+margin_mv = {first}
+# range L, 250 uA, tia_core M5 (xdut.xchain.xcore.x12): VDS 0.600 V, VDS,sat 0.150 V
+margin_mv = {second}
+"""
+
+
+def make_run(folder, margins, values="row,where,value,unit,netlist\n"):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps({"verdict": "PASS"}))
+    (folder / "spec" / "values.csv").write_text(values)
+    core = folder / "core"
+    core.mkdir()
+    (core / "report.json").write_text(json.dumps({"figures": {}}))
+    for corner, (first, second) in zip(CORNERS, margins):
+        log = folder / "spec" / "headroom" / corner / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(HEADROOM.format(first=first, second=second))
+    return Run(str(folder), str(core))
+
+
+@pytest.mark.parametrize("margins, least, where", [
+    ([(90, 80), (70, 95), (99, 98), (97, 96)], 70, "ss_cold, range H, 0 uA"),
+    ([(95, 99), (98, 97), (96, 60), (90, 91)], 60, "ss_hot, range L, 250 uA"),
+])
+def test_headroom_takes_the_least_margin(tmp_path, margins, least, where):
+    devices = make_run(tmp_path, margins).headroom()
+    print(devices)
+    assert list(devices) == [("tia_core", "M5")]
+    assert devices[("tia_core", "M5")][:2] == (least, where)
+
+
+def test_headroom_refuses_a_garbled_margin(tmp_path):
+    run = make_run(tmp_path, [(90, "n/a")] + [(90, 90)] * 3)
+    with pytest.raises(Exception, match="not a number"):
+        run.headroom()
+
+
+def test_rows_need_every_corner_once(tmp_path):
+    values = "row,where,value,unit,netlist\n" + "".join(
+        f"zt_h,{corner},{50 + index},dBohm,schematic\n" for index, corner in enumerate(CORNERS[:3]))
+    run = make_run(tmp_path, [(90, 90)] * 4, values)
+    with pytest.raises(DatasheetError, match="ff_cold"):
+        run.at_corners("zt_h")
+    with pytest.raises(DatasheetError, match="no values"):
+        run.at_corners("bw_h")
+
+
+def test_rows_pick_the_worst_of_several(tmp_path):
+    values = "row,where,value,unit,netlist\n" + "".join(
+        f"function,{corner},{count},,schematic\n" for corner in CORNERS for count in (0, 3, 1))
+    run = make_run(tmp_path, [(90, 90)] * 4, values)
+    assert run.at_corners("function", max) == [3, 3, 3, 3]
+    with pytest.raises(DatasheetError, match="several values"):
+        run.at_corners("function")
