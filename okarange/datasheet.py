@@ -278,7 +278,9 @@ def write(run, path, pictures):
               "Input-referred noise density of both ranges at the four corners.", "",
               f".. image:: {pictures['eyes']}", "",
               "Eyes at tt of the last PRBS7 period of prbs_h and prbs_l at 10, 100 and 500 uA "
-              "pp.", ""]
+              "pp. ngspice's devices make no noise in a transient, so these eyes show the "
+              "pattern's own spread only. The model's eyes with noise are on the page Long-PRBS "
+              "records of the model.", ""]
 
     # offset
     lines += offset_section(run)
@@ -372,6 +374,7 @@ def offset_section(run):
              "sit beside the rows' own. The limit of 15 mV holds for mean plus and minus 3 "
              "sigma.", ""]
     rows = []
+    difference = 0.0
     for range_name, row in (("H", "offset_h"), ("L", "offset_l")):
         ends = {}
         for where, value in run.row(row):
@@ -383,16 +386,22 @@ def offset_section(run):
                                      f"sigma, found {ends.get(corner)}")
             low, high = sorted(ends[corner])
             model = run.model(corner)["ranges"][range_name.lower()]
+            difference = max(difference, abs(1e3 * model["offset_mean_v"] - (low + high) / 2),
+                             abs(1e3 * model["offset_sigma_v"] - (high - low) / 6))
             rows.append([range_name, corner, fixed((low + high) / 2, 2),
                          fixed((high - low) / 6, 2), fixed(low, 2), fixed(high, 2),
                          fixed(1e3 * model["offset_mean_v"], 2),
                          fixed(1e3 * model["offset_sigma_v"], 2)])
     lines += table(("range", "corner", "mean, mV", "sigma, mV", "mean - 3 sigma",
                     "mean + 3 sigma", "model mean", "model sigma"), rows)
+    if difference < 0.005:
+        agreement = ("The model's agree with them to every digit shown, because the model bench "
+                     "draws the same mismatch.")
+    else:
+        agreement = f"The model's differ from them by up to {difference:.2f} mV."
     lines += ["The mean and sigma of the rows are recovered from the mean - 3 sigma and mean + 3 "
-              "sigma that signoff records. The model's agree with them to every digit shown, "
-              "because the model bench draws the same mismatch. A record of 300 samples at tt is "
-              "on the page Offset across mismatch (``make offset-record``).", ""]
+              f"sigma that signoff records. {agreement} A record of 300 samples at tt is on the "
+              "page Offset across mismatch (``make offset-record``).", ""]
     return lines
 
 
