@@ -449,7 +449,10 @@ def model_section(run, pictures):
                   "smallest input gives no errors in the 127 judged bits of the transistor runs but "
                   "would not reach a bit error rate of 1e-12."]
     lines += ["The long-PRBS eyes and the sensitivity against offset are on the page Long-PRBS "
-              "records of the model (``make model-records``).", ""]
+              "records of the model (``make model-records``).", "",
+              f".. image:: {pictures['sensitivity']}", "",
+              "Input for Q = 7 against a fixed output offset, from the model fitted at tt, drawn by "
+              "``make model-records``. The dotted lines mark the 3-sigma offset of each range.", ""]
     return lines
 
 
@@ -462,7 +465,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.rst", help="page to write")
     args = parser.parse_args(argv)
     pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
-                "layout": "tia_core_layout.png"}
+                "layout": "tia_core_layout.png", "sensitivity": "model_sensitivity.png"}
     try:
         run = Run(args.run, args.core)
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "
