@@ -389,7 +389,8 @@ def sensitivity_a(long_record, offset_v, low_a=0.1e-6, high_a=500e-6):
     if q_at(high_a) < Q_TARGET:
         return math.inf, q_at
     if q_at(low_a) >= Q_TARGET:
-        return low_a, q_at
+        raise ModelError(f"Q = 7 is reached already at {low_a * 1e6:g} uA pp, the bottom of "
+                         "the search, so the noise sigma is not believable")
     return optimize.brentq(lambda ipp: q_at(ipp) - Q_TARGET, low_a, high_a, xtol=1e-10), q_at
 
 

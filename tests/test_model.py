@@ -316,3 +316,11 @@ def test_mismatch_header_refuses_what_it_cannot_map():
         mismatch_header(HEADER.format(models=models).replace("res_typ", "nokit"), 2)
     with pytest.raises(BenchError, match="seed"):
         mismatch_header(HEADER.format(models=models).replace("seed=1 ", ""), 2)
+
+
+def test_sensitivity_refuses_a_search_that_starts_above_q7():
+    lowpass = tia.LowPass(z0_ohm=400.0, fp_hz=40e9, q=0.5, fz_hz=math.inf)
+    highpass = tia.HighPass(f0_hz=1.0, q=0.5, fa_hz=1e-3, fb_hz=1e-3)
+    record = tia.record(range_model(lowpass, highpass, noise_v=1e-9), 15, 2000, seed=1)
+    with pytest.raises(tia.ModelError, match="reached already"):
+        tia.sensitivity_a(record, 0.0)
