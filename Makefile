@@ -58,7 +58,7 @@ model-records: setup stimuli layout
 # Each corner has its own run folder, as one folder would be emptied by the next corner's run.
 # The record is written before the exit status is given, so a failed run is recorded too.
 CROSSINGS := ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := ac_h ac_l noise_h offset_h stab_rgc stab_loop headroom startup
+CROSSING_BENCHES := ac_h ac_l noise_h offset_h stab_rgc stab_loop headroom startup supply
 CROSSING_LOGS := $(CROSSINGS:%=build/crossing_%.log)
 crossings: setup stimuli layout
 	@mkdir -p build

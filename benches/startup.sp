@@ -3,10 +3,11 @@ okarange-tia start-up from a supply ramp, both ranges
 .include spice/tia_top.spice
 
 * supply and reference ramp together over 1 us
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Iref vdd ibias pwl(0 0 1u 50u)
+* The dc values give the operating point that the ramp must settle to.
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Iref vdd ibias dc 50u pwl(0 0 1u 50u)
 * range pin follows the supply
-Vrng rng 0 pwl(0 0 1u {rng*vdd})
+Vrng rng 0 dc {rng*vdd} pwl(0 0 1u {rng*vdd})
 Rrng rng rng_h 1k
 Cpd in 0 250f
 Cloadp outp 0 50f
@@ -22,20 +23,31 @@ foreach range 1 0
   alterparam rng=$range
   reset
   echo "range $range"
-  tran 5n 30u 0 20n uic
 
-* last time any of outp, outn or outp - outn is 15 mV from its end value
-  let final_p = v(outp)[length(v(outp))-1]
-  let final_n = v(outn)[length(v(outn))-1]
+* settled outputs from the operating point at the full supply
+  op
+  let final_p = v(outp)
+  let final_n = v(outn)
+  let final_d = v(outp) - v(outn)
+  set opplot = $curplot
+  tran 5n 40u 0 20n uic
+
+* last time any of outp, outn or outp - outn is 15 mV from its settled value
   let vdiff = v(outp) - v(outn)
-  let final_d = vdiff[length(vdiff)-1]
-  let error_p = abs(v(outp) - final_p)
-  let error_n = abs(v(outn) - final_n)
-  let error_d = abs(vdiff - final_d) + (time lt 1e-6)
+  let error_p = abs(v(outp) - {$opplot}.final_p)
+  let error_n = abs(v(outn) - {$opplot}.final_n)
+  let error_d = abs(vdiff - {$opplot}.final_d) + (time lt 1e-6)
   let error_pn = (error_p + error_n + abs(error_p - error_n))/2
   let error_all = (error_pn + error_d + abs(error_pn - error_d))/2
-  meas tran tsettle when error_all=0.015 cross=last
-  let settle = tsettle*1e6
+  let error_end = error_all[length(error_all)-1]
+  if error_end gt 0.015
+* still outside at the end of the run, so the run length is printed as a lower bound
+    echo "not settled within 40 us: $&error_end V from the operating point at the end"
+    let settle = 40
+  else
+    meas tran tsettle when error_all=0.015 cross=last
+    let settle = tsettle*1e6
+  end
   echo "settle_us = $&settle"
 end
 .endc

@@ -187,11 +187,11 @@ box 0 0 0 0
 
 # Place the rows
 # From the top: switch, loads, M5, sink, then booster, M_C0R and R_B side by side.
-mos_row m1 sg13_lv_nmos 12 0.2 1 -15.89 -13.18
+mos_row m1 sg13_lv_nmos 18 0.2 1 -15.89 -19.18
 mos_row mc sg13_lv_nmos 2 2 3 -4.08 -3.18 1
-res_row rb 11.9 1 4.89 -13.88
-mos_row ms sg13_lv_nmos 5 0.5 4 -15.89 2.0
-mos_row m5 sg13_lv_nmos 12.5 0.2 2 -7.63 9.58
+res_row rb 10.1 1 4.89 -12.08
+mos_row ms sg13_lv_nmos 6.25 0.5 4 -15.89 2.0
+mos_row m5 sg13_lv_nmos 10 0.2 2 -7.63 10.83
 res_row rl 2.8 2 -5.5 24.66
 mos_row sw sg13_lv_pmos 10 0.13 3 -8.925 35.42
 
@@ -204,7 +204,7 @@ foreach name {m1 ms m5 sw} {
     tie_dummy $name 6
 }
 foreach i {0 6} {
-    foreach y {0.75 13.13} {
+    foreach y [list 0.75 [expr {[row_get rb height] - 0.75}]] {
         tie_res_dummy rb $i [expr {[row_get rb y0] + $y}]
     }
     foreach y {0.75 4.03 4.93 8.21} {

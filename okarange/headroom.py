@@ -48,7 +48,7 @@ Vrng rng 0 {{rng*vdd}}
 Rrng rng rng_h 1k
 Isink in 0 dc {{isink}}
 XCORE vdd 0 in in inr inr rng_h vbs vbl vo vr tia_core
-XPOST vdd 0 vo vr vbn outp outn poststage
+XPOST vdd 0 vo vr vbn rng_h outp outn poststage
 XBIAS vdd 0 ibias vbn vbs vbl bias
 """
 

@@ -28,9 +28,21 @@ XM3 mirror mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 XM4 ota mirror vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * integrator
-* 5.2 pF to vss. The node starts low at power-up, so XMP sinks a surge from in while the OTA
-* slews back with its whole tail current. Tied to vdd instead, range L took over 20 us to settle.
-XCI ota vss cap_cmim w=59u l=59u
+* 5.2 pF to vdd, so that the source-gate voltage of XMP holds when the supply moves
+XCI ota vdd cap_cmim w=59u l=59u
+
+* start-up
+* C_I holds ota at vdd as the supply rises, and XMP stays off. Until XMP conducts, diode sits at
+* vss, and XMSU joins ota to mirror, the voltage at which XMP carries its balance current.
+* Once diode rises, XSU1 outweighs its weak pull-up and the inverters open XMSU with its gate at
+* vdd, so the running loop never sees it.
+XSU1 sudet diode vss vss sg13_lv_nmos w=1u l=1u ng=1
+* weak pull-up, long for a fraction of a uA
+XSU2 sudet vss vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1
+XSU3 sugate sudet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+XSU4 sugate sudet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+* the mirror diode sinks at most the OTA tail, so a small switch is enough
+XMSU mirror sugate ota vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * correction current source
 * 40 units of the load, 40 uA at balance

@@ -1,10 +1,47 @@
 * Differential post-stage
-.subckt poststage vdd vss vo vr vbn outp outn
+.subckt poststage vdd vss vo vr vbn rng_h outp outn
 
 * reference filter
 * 50 kohm and 2.2 pF put the pole near 1.5 MHz, so the replica and rhigh noise stay out of the band
 XRR vr vrf vss rhigh w=0.5u l=37u b=0 m=1
-XCR vrf vss cap_cmim w=38u l=38u
+* The capacitor returns to vret, not vss, so that vrf carries the supply ripple that vo carries.
+XCR vrf vret cap_cmim w=38u l=38u
+* vo follows vdd with a gain near 0.95 in range H and 0.985 in range L, so 1.5 % of the filter
+* returns to vss in both ranges and XCSTEP adds 3 % in range H only.
+XCRS vrf vss cap_cmim w=4.8u l=4.8u
+* XCSTEP also lifts vrf by about 35 mV when the range changes from H to L, as vo rises.
+XCSTEP vrf rngb cap_cmim w=6.8u l=6.8u
+
+* range pin inverted
+XINVN rngb rng_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XINVP rngb rng_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* supply return
+* About 25 ohm with 2.0 pF (range H) or 0.94 pF (range L) copies vo's supply pole,
+* R_L (C_vo + C_in / (1 + g_m1 R_B)). The resistor stays low because vret is also the signal
+* ground of the vrf side of the pair.
+XRRET vdd vret vss rppd w=8u l=2.8u b=0 m=4
+XCRA vret vss cap_cmim w=25u l=25u
+* switched out in range L, where R_L halves; the switch is about 8 ohm, small beside 25 ohm
+XCRB vret nret cap_cmim w=26.6u l=26.6u
+XMRET nret rng_h vss vss sg13_lv_nmos w=160u l=0.13u ng=16
+
+* filter bypass after a range change
+* rngd and rngdb follow the range pin late, through about 150 kohm and 1 pF. In between, one pair
+* of switches joins vr to vrf, so vrf steps with vo instead of through the filter. Both pairs are
+* open in steady state, which keeps the filter's noise role.
+XRDLY rngb rngdr vss rhigh w=0.5u l=50u b=0 m=1
+XCDLY rngdr vss cap_cmim w=26u l=26u
+* minimum inverters
+XDLN1 rngdb rngdr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDLP1 rngdb rngdr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XDLN2 rngd rngdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDLP2 rngd rngdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* PMOS pass devices, since vr and vrf sit near 1 V; 2u in series settle 2.2 pF within ns
+XBYA1 vr rngdb bya vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XBYA2 bya rngb vrf vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XBYB1 vr rngd byb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XBYB2 byb rng_h vrf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * input pair
 * 48u at 0.75 mA a side gives gm/Id near 11 and keeps VGS under 0.73 V at the slow cold corner

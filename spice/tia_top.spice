@@ -5,7 +5,7 @@
 * the open-loop benches break the loops on this same level.
 .subckt tia_chain vdd vss in ins inr inrs rng_h ibias outp outn outpl outnl
 XCORE vdd vss in ins inr inrs rng_h vbs vbl vo vr tia_core
-XPOST vdd vss vo vr vbn outp outn poststage
+XPOST vdd vss vo vr vbn rng_h outp outn poststage
 XLOOP vdd vss outpl outnl vbl in offset_loop
 XBIAS vdd vss ibias vbn vbs vbl bias
 
