@@ -5,7 +5,7 @@ import os
 
 import numpy as np
 import pytest
-from scipy import optimize, special
+from scipy import optimize, signal, special
 
 from okarange import model as tia
 from okarange.bench import BenchError
@@ -18,6 +18,30 @@ FREQUENCY_HZ = np.logspace(3, math.log10(20e9), int(40 * (math.log10(20e9) - 3))
 LOWPASS = tia.LowPass(z0_ohm=350.0, fp_hz=3.0e9, q=0.8, fz_hz=7.0e9)
 HIGHPASS = tia.HighPass(f0_hz=400e3, q=0.3, fa_hz=1.5e6, fb_hz=2e3)
 LINEAR = tia.Compression(np.linspace(-400e-6, 400e-6, 801), 350.0 * np.linspace(-400e-6, 400e-6, 801))
+
+
+# Known answers are written here, apart from the classes under test, so that a slip in a class
+# cannot move the data and the fit together.
+def two_poles_and_zero(frequency_hz, z0_ohm, fp_hz, q, fz_hz):
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    wp = 2 * math.pi * fp_hz
+    wz = 2 * math.pi * fz_hz
+    return z0_ohm * (1 + s / wz) / (1 + s / (q * wp) + s * s / (wp * wp))
+
+
+def loop_highpass(frequency_hz, f0_hz, q, fa_hz, fb_hz):
+    s = 2j * math.pi * np.asarray(frequency_hz, dtype=float)
+    w0 = 2 * math.pi * f0_hz
+    return ((s + 2 * math.pi * fa_hz) * (s + 2 * math.pi * fb_hz)
+            / (s * s + s * w0 / q + w0 * w0))
+
+
+def lowpass_data(frequency_hz):
+    return two_poles_and_zero(frequency_hz, 350.0, 3.0e9, 0.8, 7.0e9)
+
+
+def highpass_data(frequency_hz):
+    return loop_highpass(frequency_hz, 400e3, 0.3, 1.5e6, 2e3)
 
 
 def analytic_bandwidth_hz(response):
@@ -37,17 +61,19 @@ def range_model(lowpass=LOWPASS, highpass=HIGHPASS, compression=LINEAR, rate=2.5
 
 
 def test_lowpass_fit_recovers_poles_and_zero():
-    bandwidth = analytic_bandwidth_hz(LOWPASS)
-    fitted, error = tia.fit_lowpass(FREQUENCY_HZ, LOWPASS(FREQUENCY_HZ), LOWPASS.z0_ohm, bandwidth)
+    bandwidth = analytic_bandwidth_hz(lowpass_data)
+    fitted, error = tia.fit_lowpass(FREQUENCY_HZ, lowpass_data(FREQUENCY_HZ), 350.0, bandwidth)
     print(f"fitted {fitted}, rms error {error:.2e} dB, bandwidth {bandwidth / 1e9:.4f} GHz")
     assert error < 1e-3
-    assert fitted.fp_hz == pytest.approx(LOWPASS.fp_hz, rel=0.01)
-    assert fitted.q == pytest.approx(LOWPASS.q, rel=0.01)
-    assert fitted.fz_hz == pytest.approx(LOWPASS.fz_hz, rel=0.02)
+    assert fitted.fp_hz == pytest.approx(3.0e9, rel=0.01)
+    assert fitted.q == pytest.approx(0.8, rel=0.01)
+    assert fitted.fz_hz == pytest.approx(7.0e9, rel=0.02)
 
 
 def test_lowpass_fit_without_zero():
-    lowpass = tia.LowPass(z0_ohm=200.0, fp_hz=4.5e9, q=0.6, fz_hz=math.inf)
+    def lowpass(frequency_hz):
+        return two_poles_and_zero(frequency_hz, 200.0, 4.5e9, 0.6, math.inf)
+
     bandwidth = analytic_bandwidth_hz(lowpass)
     fitted, error = tia.fit_lowpass(FREQUENCY_HZ, lowpass(FREQUENCY_HZ), 200.0, bandwidth)
     print(f"fitted {fitted}, rms error {error:.2e} dB")
@@ -57,16 +83,17 @@ def test_lowpass_fit_without_zero():
 
 
 def test_highpass_fit_recovers_bump_and_floor():
-    response = HIGHPASS(FREQUENCY_HZ)
+    response = highpass_data(FREQUENCY_HZ)
     fitted, error = tia.fit_highpass(FREQUENCY_HZ, response)
     print(f"fitted {fitted}, rms error {error:.2e} dB")
     assert error < 1e-3
-    for name in ("f0_hz", "q", "fa_hz", "fb_hz"):
-        assert getattr(fitted, name) == pytest.approx(getattr(HIGHPASS, name), rel=0.02)
+    expected = {"f0_hz": 400e3, "q": 0.3, "fa_hz": 1.5e6, "fb_hz": 2e3}
+    for name, value in expected.items():
+        assert getattr(fitted, name) == pytest.approx(value, rel=0.02)
 
     # the bump is about 0.7 dB and the fit keeps it
     low = FREQUENCY_HZ[FREQUENCY_HZ < 10e6]
-    bump = 20 * np.log10(np.max(np.abs(HIGHPASS(low))))
+    bump = 20 * np.log10(np.max(np.abs(highpass_data(low))))
     fitted_bump = 20 * np.log10(np.max(np.abs(fitted(low))))
     print(f"bump {bump:.3f} dB, fitted {fitted_bump:.3f} dB")
     assert 0.3 < bump < 1.5
@@ -75,7 +102,7 @@ def test_highpass_fit_recovers_bump_and_floor():
 
 def test_whole_fit_gives_bandwidth_gain_and_low_cut():
     def response(frequency):
-        return LOWPASS(frequency) * HIGHPASS(frequency)
+        return lowpass_data(frequency) * highpass_data(frequency)
 
     bandwidth = analytic_bandwidth_hz(response)
     fitted, errors = tia.fit_range("l", 5e9, FREQUENCY_HZ, response(FREQUENCY_HZ), bandwidth,
@@ -96,7 +123,7 @@ def test_whole_fit_gives_bandwidth_gain_and_low_cut():
 
 def test_fit_keeps_an_inverted_sign():
     def response(frequency):
-        return -LOWPASS(frequency) * HIGHPASS(frequency)
+        return -lowpass_data(frequency) * highpass_data(frequency)
 
     fitted, _ = tia.fit_range("h", 2.5e9, FREQUENCY_HZ, response(FREQUENCY_HZ),
                               analytic_bandwidth_hz(response), LINEAR, 1e-3, 1e-6, [0.0, 0.0])
@@ -108,6 +135,32 @@ def test_fit_refuses_too_few_points():
         tia.fit_highpass(np.array([20e6, 30e6]), np.array([1, 1], dtype=complex))
     with pytest.raises(tia.ModelError, match="fewer than 8 points"):
         tia.fit_lowpass(FREQUENCY_HZ[:10], LOWPASS(FREQUENCY_HZ[:10]), 350.0, 3e9)
+
+
+def test_lowpass_matches_the_written_response():
+    for parameters in ((350.0, 3.0e9, 0.8, 7.0e9), (200.0, 4.5e9, 0.6, math.inf)):
+        lowpass = tia.LowPass(*parameters)
+        assert np.allclose(lowpass(FREQUENCY_HZ), two_poles_and_zero(FREQUENCY_HZ, *parameters),
+                           rtol=1e-9)
+    highpass = tia.HighPass(400e3, 0.3, 1.5e6, 2e3)
+    assert np.allclose(highpass(FREQUENCY_HZ), highpass_data(FREQUENCY_HZ), rtol=1e-9)
+
+
+def test_response_matches_its_own_zpk():
+    # the records are filtered from zpk(), the fits use the response: both must be one system
+    omega = 2 * math.pi * FREQUENCY_HZ
+    for section in (tia.LowPass(350.0, 3.0e9, 0.8, 7.0e9), tia.LowPass(200.0, 4.5e9, 0.6, math.inf),
+                    tia.HighPass(400e3, 0.3, 1.5e6, 2e3)):
+        _, from_zpk = signal.freqs_zpk(*section.zpk(), worN=omega)
+        assert np.allclose(section(FREQUENCY_HZ), from_zpk, rtol=1e-6), section
+
+
+def test_butterworth_bandwidth_is_the_pole_frequency():
+    # Q = 1/sqrt(2) and no zero: |Z| = Z0 / sqrt(1 + (f/fp)^4), so the -3 dB point is fp itself
+    model = range_model(tia.LowPass(300.0, 2.2e9, 1 / math.sqrt(2), math.inf),
+                        tia.HighPass(1.0, 0.5, 1e-3, 1e-3))
+    assert model.bandwidth_hz() == pytest.approx(2.2e9, rel=1e-3)
+    assert abs(model(2.2e9)) == pytest.approx(300.0 / math.sqrt(2), rel=1e-3)
 
 
 def test_record_follows_the_step_response():
