@@ -21,10 +21,12 @@ tia_core       vdd vss in ins inr inrs rng_h vbs vbl vo vr  regulated cascode (M
                                                            M_S, loads R_LH and the switched leg R_LL,
                                                            and the quarter-scale replica with its
                                                            I_C0/4 sink
-poststage      vdd vss vo vr vbn outp outn                 filter on vr, NMOS pair with rppd loads,
-                                                           tail mirrored from vbn
-offset_loop    vdd vss outp outn vbl in                    output low-pass, 5T OTA, integrator C_I, M_P,
-                                                           filtered NMOS mirror, correction sink M_C
+poststage      vdd vss vo vr vbn rng_h outp outn           filter on vr with its supply return and its
+                                                           bypass after a range change, NMOS pair with
+                                                           rppd loads, tail mirrored from vbn
+offset_loop    vdd vss outp outn vbl in                    output low-pass, 5T OTA, integrator C_I, its
+                                                           start-up switch, M_P, filtered NMOS mirror,
+                                                           correction sink M_C
 bias           vdd vss ibias vbn vbs vbl                   50 uA reference diode, 10 uA vbl branch,
                                                            rhigh and cap_cmim filter from vbn to the
                                                            input sinks' gate vbs
@@ -92,17 +94,18 @@ difference to 5 %. At tt (``make run``):
 ====================  =============  ===========
 quantity              equation       .ac
 ====================  =============  ===========
-R_in at 10 MHz        20.19 ohm      19.97 ohm
-input pole            22.36 GHz      22.76 GHz
+R_in at 10 MHz        17.85 ohm      17.62 ohm
+input pole            23.98 GHz      24.53 GHz
 ====================  =============  ===========
 
-The operating point behind them is g_m5 = 11.5 mS, g_mb5 = 1.10 mS, g_ds5 = 0.63 mS, g_m1 = 5.48 mS,
-R_B = 782 ohm and R_L = 197 ohm, a booster gain of 3.7, C_in = 574 fF and C_g5 = 224 fF. The
-photodiode and the wiring give 293 fF of C_in, and the wiring 23 fF of C_g5. Over the four corners
-of the whole run, R_in and the pole agree within 1.3 % and 1.8 %.
+The operating point behind them is g_m5 = 12.5 mS, g_mb5 = 1.25 mS, g_ds5 = 0.67 mS, g_m1 = 6.88 mS,
+R_B = 666 ohm and R_L = 197 ohm, a booster gain of 3.9, C_in = 601 fF and C_g5 = 225 fF. The
+photodiode and the wiring give 290 fF of C_in, and the wiring 28 fF of C_g5. Over the four corners
+of the whole run, R_in and the pole agree within 1.6 % and 2.4 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
-for R_in at the band edge (60 ohm) is missed for this reason, at 64 to 114 ohm.
+for R_in at the band edge (60 ohm) is missed for this reason, at 49 to 97 ohm over the four corners
+and both ranges, and met only in range H at ff_cold. The design notes give three attempts.
 
 Operating point
 ---------------
@@ -112,29 +115,29 @@ Bench ``op_point`` (``make run``), tt, 1.2 V, 27 C, no photocurrent:
 ======================  =========  =========
 quantity                range H    range L
 ======================  =========  =========
-in                      0.411 V    0.412 V
-g5                      0.880 V    0.876 V
-vo                      1.024 V    1.108 V
-vr                      1.024 V    1.108 V
-output common mode      1.001 V    0.995 V
-post-stage tail node    0.438 V    0.508 V
-I5 (M5)                 0.892 mA   0.893 mA
-I1 (M1)                 0.410 mA   0.414 mA
-I_S (M_S)               0.789 mA   0.790 mA
-I_C (M_C)               103 uA     103 uA
-post-stage tail         1.50 mA    1.54 mA
-supply current          3.23 mA    3.28 mA
+in                      0.381 V    0.382 V
+g5                      0.891 V    0.887 V
+vo                      0.978 V    1.084 V
+vr                      0.978 V    1.084 V
+output common mode      1.005 V    0.997 V
+post-stage tail node    0.399 V    0.488 V
+I5 (M5)                 1.126 mA   1.127 mA
+I1 (M1)                 0.463 mA   0.469 mA
+I_S (M_S)               1.024 mA   1.024 mA
+I_C (M_C)               102 uA     102 uA
+post-stage tail         1.47 mA    1.53 mA
+supply current          3.56 mA    3.63 mA
 ======================  =========  =========
 
-I_C settles at 103 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
+I_C settles at 102 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
 gives about 120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly,
 and the difference is a small systematic part of the output offset.
 
 The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
 on the extracted core, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
-photocurrent with the offset loop settled. The whole run's smallest margin is 89.0 mV, on the output
+photocurrent with the offset loop settled. The whole run's smallest margin is 84.3 mV, on the output
 side of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B
-is 151 mV at ss_cold and 320 mV at tt.
+is 137 mV at ss_cold and 309 mV at tt.
 
 Post-stage
 ----------
@@ -142,20 +145,58 @@ Post-stage
 The pair runs at 0.75 mA a side with gm/Id near 11 and rppd loads of about 270 ohm, a differential
 gain near 2. Its vr input comes through 50 kohm of rhigh and 2.2 pF, a pole near 1.5 MHz, so the
 replica's noise and the filter resistor's own noise stay out of the band. The tail is 30 units of the
-bias diode (1.5 mA) and keeps 151 mV of margin at ss_cold (``headroom``, whole run).
+bias diode (1.5 mA) and keeps 97.7 mV of margin at worst (ss_hot, ``headroom``, whole run).
+
+The filter capacitor returns to a node ``vret`` that follows vdd, so that ``vrf`` carries the same
+supply ripple as ``vo`` and the pair rejects it. Three parts shape that return.
+
+- Below about 10 MHz, ``vo`` follows vdd with a gain near 0.95 in range H and 0.985 in range L,
+  because ``in`` carries part of the ripple and moves I5. 1.5 % of the filter capacitance returns
+  to vss in both ranges, and a 70 fF capacitor to the inverted range pin adds 3 % in range H.
+- Above 100 MHz, ``vo`` follows vdd through its own pole, R_L (C_vo + C_in / (1 + g_m1 R_B)).
+  ``vret`` is fed from vdd through about 25 ohm of rppd with 2.0 pF to vss in range H and 0.94 pF in
+  range L, where an NMOS switch on rng_h takes half of it out. The resistance stays low because
+  ``vret`` is also the signal ground of the vr side of the pair.
+- After a change of range, ``vo`` steps by about 106 mV at once (tt). An rhigh and cap_cmim delay
+  with two inverters makes a late copy of rng_h, and while it differs from rng_h, one of two pairs
+  of PMOS switches joins ``vr`` to ``vrf``, so the reference steps with ``vo`` and the offset loop is
+  hardly disturbed. In steady state one switch of each pair is off.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+Bench ``supply`` puts an AC source on vdd alone, feeds the photocurrent (50 uA) and the reference
+from a quiet supply of their own, and prints the largest gain from vdd to outp - outn over 100 kHz
+to 100 MHz and over 100 MHz to 2 GHz in each range. The project's rows hold them to -20 dB (supply_lf)
+and -6 dB (supply_hf, stretch) at every corner. The whole run gives -23.6 dB at worst (ss_cold, range
+H, near 300 kHz, where the offset loop is crossing over) and -16.6 dB at worst above 100 MHz (tt).
+
+.. image:: supply_rejection.png
+   :width: 600
+
+The remaining peak near 300 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
+diode, so the OTA output follows vdd with 0.955 of the ripple and M_P's current moves between the
+loop's crossing and the mirror filter's pole. The design notes give the trials.
 
 DC-offset loop
 --------------
 
 The OTA's input pair is 1.2 um by 20 um and its mirror load 40 um by 1 um in four fingers. The
 OTA's output drives M_P, 40 units of the mirror load. At balance the OTA output equals its mirror
-voltage, so the correction current is a fixed multiple of the OTA tail current. M_P feeds an NMOS diode whose voltage reaches M_C through an rhigh
-and a 16.5 pF cap_cmim. That filter keeps the mirror's noise, multiplied by the 3:1 ratio, out of
-the band.
+voltage, so the correction current is a fixed multiple of the OTA tail current. M_P feeds an NMOS
+diode whose voltage reaches M_C through an rhigh and a 16.5 pF cap_cmim. That filter keeps the
+mirror's noise, multiplied by the 3:1 ratio, out of the band.
+
+The integrator C_I (5.2 pF) returns to vdd, so that M_P's source-gate voltage holds when the supply
+moves. It then holds the OTA output at vdd as the supply rises, with M_P off. A PMOS switch joins the
+OTA output to its mirror node, the voltage at which M_P carries its balance current, while M_P's
+mirror diode carries no current. Two inverters open it as soon as the diode conducts, and hold its
+gate at vdd while the loop runs. Bench ``startup`` gives 1.1 to 4.2 us over the four corners and
+both ranges (whole run), against 20 us.
 
 Bench ``stab_loop`` opens the loop differentially at the loop inputs of ``tia_chain``. In the whole
-run the crossing lies between 27 kHz (range L, no photocurrent, ss_hot) and 279 kHz (range H, 250 uA,
-ff_cold), with at least 77.0 degrees of phase margin (ss_cold). The closed-loop low corner is at most
+run the crossing lies between 27 kHz (range L, no photocurrent, ss_hot) and 276 kHz (range H, 250 uA,
+ff_cold), with at least 77.2 degrees of phase margin (ss_cold). The closed-loop low corner is at most
 0.24 MHz.
 
 Booster loops
@@ -164,14 +205,14 @@ Booster loops
 Bench ``stab_rgc`` opens the main loop at ``ins`` and the replica loop at ``inrs`` with a series
 voltage source. The gate of M1 loads the break point with about 75 fF against an ``in`` node of
 under 100 ohm, so the error of voltage injection is small at the crossing. In the whole run the
-main loop crosses at 2.1 to 3.8 GHz with at least 70.4 degrees (ff_cold, range L), and the replica
-with at least 93.5 degrees.
+main loop crosses at 2.4 to 4.4 GHz with at least 71.7 degrees (ff_cold, range L), and the replica
+with at least 95.0 degrees.
 
 Noise
 -----
 
 Bench ``noise_h`` integrates the input-referred noise of ``.noise`` from 10 MHz to 2 GHz in range H
-at 50 uA: 0.86 uA rms at tt (``make run``) and 0.90 uA rms at ss_hot, the worst of the whole run.
+at 50 uA: 0.91 uA rms at tt and 0.94 uA rms at ss_hot, the worst of the whole run.
 Both rppd and rhigh show their thermal noise in ``.noise``, so the resistors are counted. The test
 ``tests/test_kit_noise.py`` holds a lone rppd and a lone rhigh to 4kTR within 1 %.
 
@@ -197,11 +238,11 @@ pads carry ``vo`` and ``vr``), M5 and M_S, then M1, the I_C0/4 sink and R_B side
 =============  =================================  ==========================
 group          unit                               main, replica
 =============  =================================  ==========================
-M5             25 um / 0.2 um, 2 fingers          4 units, 1 unit
-M1             12 um / 0.2 um, 1 finger           4 units, 1 unit
-M_S            20 um / 0.5 um, 4 fingers          4 units, 1 unit
+M5             20 um / 0.2 um, 2 fingers          4 units, 1 unit
+M1             18 um / 0.2 um, 1 finger           4 units, 1 unit
+M_S            25 um / 0.5 um, 4 fingers          4 units, 1 unit
 range switch   30 um / 0.13 um, 3 fingers (PMOS)  4 units, 1 unit
-R_B            rppd 1 um / 11.9 um                4 in parallel, 1
+R_B            rppd 1 um / 10.1 um                4 in parallel, 1
 R_LH, R_LL     rppd 1 um / 2.8 um                 4 in parallel each, 1 each
 =============  =================================  ==========================
 
@@ -210,10 +251,10 @@ ring, and ``in`` the outer ones. The larger outer junctions and the ring couplin
 low-impedance input. The ports are labelled on metal in the top cell, and so are the inner nets
 ``g5``, ``g5r``, ``nsw`` and ``nswr``, so that benches can probe them on the extracted netlist.
 
-``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 185.5 fF of
+``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 188.5 fF of
 extracted wiring, and the project's row ``headroom_core`` (every saturated unit of the core with the
-post-stage and bias as its load and a bench current for the correction) at 193.1 mV or more at tt,
-ss_cold and ff_cold. The core measures 32.1 um by 61.1 um, 1964 um^2. The planted fault
+post-stage and bias as its load and a bench current for the correction) at 162.8 mV or more at tt,
+ss_cold and ff_cold. The core measures 32.1 um by 66.4 um, 2135 um^2. The planted fault
 ``replica_open`` leaves the drain of the M5 replica unit unconnected and is caught by LVS.
 
 Only capacitance is extracted. The wiring capacitance on the main nodes (``signoff extract
@@ -222,14 +263,15 @@ signoff/tia_core.toml tia_core``) is:
 =======  =========  =========================================
 net      wiring     largest parts
 =======  =========  =========================================
-in       36.9 fF    18.8 fF to vss, 11.2 fF to vo
-g5       26.4 fF    19.3 fF to vss, 3.0 fF to in
-vo       16.9 fF    11.2 fF to in, 2.0 fF to vss
-vr       4.8 fF     2.8 fF to inr
+in       33.6 fF    17.4 fF to vss, 9.0 fF to vo
+g5       31.6 fF    24.6 fF to vss, 2.8 fF to in
+vo       14.7 fF    9.0 fF to in, 2.1 fF to vss
+vr       4.3 fF     2.3 fF to inr
 =======  =========  =========================================
 
-The 11.2 fF from ``in`` to ``vo`` lies between the strips inside M5. Most of what is on ``g5`` is
-inside the generated cells: each booster unit's drain strip faces its guard ring.
+The 9.0 fF from ``in`` to ``vo`` lies between the strips inside M5. Most of what is on ``g5`` is
+inside the generated cells: each booster unit's drain strip faces its guard ring, and the booster
+units grew from 12 to 18 um when the core was redrawn for bandwidth.
 
 Bandwidth at ss_hot, the worst corner for both ranges, with the schematic core (``signoff sim
 signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic``, no wire loads inside the core) and
@@ -238,9 +280,11 @@ with the extracted core (whole run):
 =======  =========  =========  =========
 range    schematic  extracted  limit
 =======  =========  =========  =========
-H        3.11 GHz   2.62 GHz   2.0 GHz
-L        4.13 GHz   3.60 GHz   3.5 GHz
+H        3.37 GHz   2.81 GHz   2.0 GHz
+L        4.66 GHz   4.01 GHz   3.5 GHz
 =======  =========  =========  =========
 
-Range L keeps 2.7 % of margin with the drawn core. ``g5`` costs the most bandwidth for each fF, and
-the design notes list what was tried to cut it.
+Range L keeps 14.6 % of margin over the specification's limit with the drawn core, and 4.2 % over the
+project's own 3.85 GHz, which leaves room for the post-stage's drawn load. ``g5`` costs the most
+bandwidth for each fF, and the design notes list what was tried to cut it and how the input stage
+was resized for margin.

@@ -76,15 +76,16 @@ Integrator capacitor of the offset loop
 
 The offset loop was first simulated in a harness of its own, with a behavioural stand-in for the rest
 of the chain. With C_I tied to vdd, range L took 21 to 32 us to settle there after the supply ramp,
-over the 20 us limit. C_I now goes to vss. The node then starts low, so M_P sinks a surge of about
-1.9 mA from ``in`` for about 2 us in that harness while the OTA slews back. In the whole chain the
-bench ``startup`` gives 6.8 us at worst (ss_hot).
+over the 20 us limit. C_I then went to vss. The node started low, so M_P sank a surge of about
+1.9 mA from ``in`` for about 2 us in that harness while the OTA slewed back, and the whole chain gave
+6.8 us at worst (ss_hot). C_I later returned to vdd for supply rejection, with a start-up switch (see
+Start-up with C_I returned to vdd).
 
 Hazards noted
 -------------
 
 - The OTA input pair has a narrow common-mode window at 1.14 V. The post-stage output sits near
-  0.93 V at the slow corners, and the OTA's output side keeps 89.0 mV of margin at ss_cold with 250 uA
+  0.93 V at the slow corners, and the OTA's output side keeps 84.3 mV of margin at ss_cold with 250 uA
   of photocurrent (whole run of this revision). A post-stage change that raises its output common
   mode must be checked against it.
 - In the block's own harness, with the first sizing of the OTA, the offset loop's DC gain in range H
@@ -92,7 +93,9 @@ Hazards noted
   budget asks for, because the OTA output moves toward its tail node. The offset rows are met, and
   the residual was about 3 mV of outp - outn at 250 uA. The harness was not run again after the OTA
   was resized.
-- I_C settles at 103 uA at tt (``op_point``, extracted core) while the loop's balance point is about
+- The input node sits at 0.38 V at tt since M1 was widened, so M_C, which sinks from it, keeps only
+  54.0 mV of margin at the crossing ff_hot_low with 250 uA of photocurrent (``make crossings``).
+- I_C settles at 102 uA at tt (``op_point``, extracted core) while the loop's balance point is about
   120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly, which costs a
   small systematic offset.
 
@@ -189,8 +192,8 @@ where it goes: 20 fF on ``g5`` costs 4.7 % of range L, 20 fF on ``in`` 1.5 %, 10
 A trial layout drew each booster unit as two fingers of 6 um with ``g5`` on the shared middle strip,
 and moved the ``g5`` track under the M5 row. ``g5`` fell from 26.4 to 20.3 fF, but range L at ss_hot
 rose only from 3.596 to 3.621 GHz, because the narrower fingers cost about 1.7 % in the transistor
-model, and the drop across R_B at ss_cold fell from 152 to 139 mV. The trial was not taken. Range L
-keeps 2.7 % of margin at ss_hot. Most of what is left on ``g5`` is inside the generated cells.
+model, and the drop across R_B at ss_cold fell from 152 to 139 mV. The trial was not taken, and range
+L kept 2.7 % of margin at ss_hot until the input stage was resized (see Range L bandwidth margin). Most of what is left on ``g5`` is inside the generated cells.
 
 Behavioural model
 -----------------
@@ -216,7 +219,167 @@ The planted fault ``poststage_load_half`` writes both post-stage loads at 1.4 um
 Their end resistance stays, so the gain falls by about 4.8 dB rather than 6 dB, and the model's range
 H transimpedance falls below 46 dBohm only at ff_cold, the corner with the least gain.
 
-The model's range L bandwidth at ss_hot is 3.53 GHz, 2.0 % below the 3.60 GHz of the .ac it was
-fitted to, so its own row keeps only 0.7 % of margin. Two poles and a zero cannot follow the extra
-poles of the circuit beyond the band edge, and the fit from 10 MHz to 1.5 times the -3 dB frequency
-settles a little low there at every corner (1.6 to 3.4 %).
+The model's range L bandwidth at ss_hot was 3.53 GHz, 2.0 % below the 3.60 GHz of the .ac it was
+fitted to, so its own row kept only 0.7 % of margin before the input stage was resized. Two poles and
+a zero cannot follow the extra poles of the circuit beyond the band edge, and the fit from 10 MHz to
+1.5 times the -3 dB frequency settles a little low there at every corner (2.1 to 3.9 % in the whole
+run of this revision, where the model gives 3.91 GHz at ss_hot against 4.01 GHz from .ac).
+
+Supply reaching the output
+--------------------------
+
+With an AC source on vdd (bench ``supply``, extracted core, tt), outp - outn moved +5.4 dB in range H
+and +5.6 dB in range L relative to the ripple from 100 kHz to 100 MHz. ``vo`` follows vdd through
+R_L, while the vr filter capacitor held ``vrf`` to vss above its 1.5 MHz corner. C_I to vss turned
+the ripple into source-gate voltage of M_P below 1 MHz. Each trial below was run with ``signoff sim
+signoff/okarange_tia.toml supply`` at the corners named, with the core extracted.
+
+=========================================================  ========================  =================
+change                                                     100 kHz to 100 MHz        100 MHz to 2 GHz
+=========================================================  ========================  =================
+vr filter capacitor and C_I returned to vdd                -17.9 dB (ss_cold, H)     up to +0.5 dB
+and 3 % of the filter capacitor to vss                     -22.3 dB (ss_cold, H)     up to +0.1 dB
+and the filter returned through 100 ohm and 0.4 pF to vss  -22.2 dB (ss_cold, H)     -18.2 dB
+=========================================================  ========================  =================
+
+The first change left ``vrf`` at 0.99 of the ripple above its corner while ``vo`` follows with 0.93
+to 0.96 in range H, because ``in`` carries a quarter of the ripple and moves I5. The 3 % return to
+vss matched the two below 100 MHz. Above it, ``vo`` follows vdd through its own pole, so the
+reference's return was given the same pole with a resistor and a capacitor that switches with
+rng_h. With 100 ohm in that return, range L lost 2.5 % of bandwidth at ss_hot on the schematic
+(4.13 to 4.03 GHz), because the return node is also the signal ground of the vrf side of the pair
+and the tail's swing reached it through the gate of the vr-side device. At 25 ohm, with four times
+the capacitance, the loss was 0.6 % and the 100 MHz to 2 GHz figure stayed near -15 dB.
+
+The worst point then sat near 1 MHz in range H at ss_cold, where ``vo`` dips to 0.93 of the ripple.
+The OTA output follows vdd with only 0.955 of the ripple because the drain overlap of M_P, 1600 um of
+PMOS, ties it to the mirror diode, so M_P's current moves between the loop's crossing and the mirror
+filter's pole. Halving the OTA mirror and M_P moved that point from -22.2 to -25.3 dB, but took the
+OTA output side to 63.4 mV of margin at ss_cold with 250 uA (84.3 mV now), so it was not taken.
+
+The design keeps the 25 ohm return and splits the vss share by range. 1.5 % of the filter returns to
+vss in both ranges, and a 70 fF capacitor to the inverted range pin adds 3 % to vss in range H only,
+where ``vo`` follows the supply less. The whole run gives -23.6 dB at worst (ss_cold, range H) from
+100 kHz to 100 MHz and -16.6 dB at worst from 100 MHz to 2 GHz. The planted fault
+``vr_filter_to_vss`` returns the filter capacitor to vss again and reads +6.3 dB.
+
+Range L bandwidth margin
+------------------------
+
+Range L had 2.7 % of margin at ss_hot with the core extracted (3.60 GHz). Runs of ac_l at ss_hot on
+the schematic core, with the 25 ohm supply return in place (4.11 GHz), changed one group at a time
+and then together. The drop across R_B was read from ``headroom`` at ss_cold, where the project row
+holds it to 100 mV. Each change scales the replica with its main device.
+
+==============================================  ==========  ========================
+change from M5 100 um, M1 48 um, R_B 790 ohm,   range L,    drop across R_B,
+M_S 80 um                                       ss_hot      ss_cold
+==============================================  ==========  ========================
+none                                            4.11 GHz    not run
+M_S 100 um                                      4.18 GHz    not run
+M_S 120 um                                      4.22 GHz    not run
+M1 60 um                                        4.15 GHz    not run
+R_B 15 % longer                                 4.00 GHz    not run
+R_B 15 % shorter                                4.21 GHz    not run
+M5 125 um                                       3.86 GHz    not run
+M5 80 um                                        4.32 GHz    136 mV
+M5 at L = 0.13 um                               4.44 GHz    112 mV
+M5 80 um, R_B shorter                           4.42 GHz    130 mV
+M5 80 um, M_S 100 um                            4.39 GHz    124 mV
+M5 80 um, R_B shorter, M1 60 um                 4.46 GHz    139 mV
+M5 80 um, R_B shorter, M_S 100 um               4.51 GHz    118 mV
+M5 80 um, R_B shorter, M1 60 um, M_S 100 um     4.55 GHz    127 mV
+M5 80 um, R_B shorter, M1 72 um                 4.51 GHz    146 mV
+M5 80 um, R_B shorter, M1 72 um, M_S 100 um     4.61 GHz    134 mV
+==============================================  ==========  ========================
+
+Cgs5 bridges ``in`` to ``g5``, so a narrower M5 at a higher VGS gives more bandwidth than a wider
+one. A shorter R_B lifts the pole on ``g5``, and a wider M1 at more current restores the booster gain
+and lowers VGS1, which gives the drop back. The last row was taken. The core was redrawn with the
+new units (M5 20 um in two fingers, M1 18 um in one finger, M_S 25 um in four fingers of 6.25 um,
+R_B 1 um by 10.1 um). On the extracted core the whole run gives 4.01 GHz at ss_hot, 4.2 % above the
+project's 3.85 GHz, for 0.4 mW more at tt.
+
+R_in at the band edge
+---------------------
+
+The stretch rows rin_edge_h and rin_edge_l (60 ohm) were given three attempts. The booster's own pole
+sets R_in at the band edge, so each attempt raised the booster's speed or gain.
+
+1. The bandwidth redesign above, on the extracted core (whole run): 79.2 ohm (range H) and 96.7 ohm
+   (range L) at ss_hot, from 97.7 and 113.7 ohm. Met only at ff_cold in range H (49.1 ohm).
+2. M5 at L = 0.13 um on top of it, schematic core at ss_hot: 71.1 ohm and 89.8 ohm, against 78.9 and
+   97.1 ohm for the design on the same schematic basis. The drop across R_B fell to 98.6 mV at
+   ss_cold, under the project's 100 mV. Not taken.
+3. M1 at 108 um with R_B 1.5 times wider (the booster's current up by half at the same drop),
+   schematic core at ss_hot: 58.6 ohm and 75.1 ohm, with a drop of 146 mV at ss_cold. Range L stays
+   above 60 ohm even on the schematic, and each booster unit would grow to 27 um, so it was not taken.
+
+Both rows stay missed and are listed in ``signoff/pending``.
+
+Start-up measured against an unsettled value
+--------------------------------------------
+
+With C_I returned to vdd, ``startup`` printed 19.1 us at ss_cold. Its waveform showed range L still
+8 mV from its operating point and moving at the end of the 30 us run, while the bench took the value
+at the end as the final one. From 3 to 20 us the output sat about 21 mV from that end value, under
+the 15 mV error band, so the bench called it settled at 2.1 us. The bench now takes the final values
+from an operating point at the full supply, runs 40 us, and prints the run length as a lower bound
+when the output is still outside 15 mV at its end. It then gave 26.2 us at ss_cold.
+
+Start-up with C_I returned to vdd
+---------------------------------
+
+C_I holds the OTA output at vdd as the supply rises, so M_P stays off. In range L the output error is
+only about 21 mV with no correction current, and the OTA, its output near vdd, pulls the 5.2 pF and
+M_P's gate down with a fraction of its 2 uA tail. A PMOS switch now joins the OTA output to its mirror
+node, where M_P carries its balance current, while M_P carries none.
+
+The first try drove the switch's gate from the mirror diode of M_P directly, which sits 0.34 to 0.41 V
+above vss at balance. The switch stayed partly on there: loop_pm read -180 to -286 degrees at tt,
+ss_hot and ff_cold because the loop lost its DC gain, and offset_h read -3.8 mV at ff_cold without
+mismatch. Two inverters now drive the gate to vdd as soon as the mirror diode carries a fraction of
+its current (the first inverter's output sits at 11 to 46 mV at balance, in operating points at the
+four corners with 0 and 250 uA). Start-up takes 1.1 to 4.2 us in the whole run, and loop_pm and
+the offsets are as before.
+
+Range change settling
+---------------------
+
+A change of range steps ``vo`` by about 106 mV (tt) at once, while ``vrf`` follows through the 1.5
+MHz filter, so the offset loop integrates the difference and needs microseconds to return. The
+stretch row range_settle (1 us) was given three attempts, with ``range_switch`` at tt and ss_cold on
+the extracted core.
+
+1. The supply return alone: 2.79 to 3.04 us at ss_cold and 0.53 to 1.82 us at tt, more than the 2.53
+   us before it.
+2. A 70 fF capacitor from ``vrf`` to the inverted range pin, which lifts ``vrf`` by about 35 mV as
+   range L is entered (the same capacitor that splits the supply return by range): 2.15 to 2.40 us
+   at ss_cold and 0.43 to 0.48 us at tt.
+3. A bypass of the filter after each change. An rhigh and cap_cmim delay with two inverters makes a
+   late copy of the range pin, and while the copy differs from the pin, two PMOS switches in series
+   join ``vr`` to ``vrf``. In steady state one switch of each pair is off, so the filter's noise role
+   holds (noise_h unchanged at 0.818 uA rms at ss_cold and 0.908 uA at tt). The whole run gives 14
+   to 29 ns.
+
+The first draw of the bypass took the delayed copy with the wrong sense, so one pair of switches
+stayed on in each range and the filter was bypassed for good. noise_h rose from 0.818 to 0.843 uA rms
+at ss_cold and 0.908 to 0.949 uA at tt, which showed the error.
+
+Model tests that shared their answers with the model
+----------------------------------------------------
+
+The fitting tests built their data with the LowPass and HighPass classes under test, so a response
+written with pi fp for 2 pi fp moved the data and the fit together, and every case passed. The tests
+now write the two-pole-and-zero response and the loop's high-pass in their own code, check the
+classes against those formulas and against the frequency response of their own zpk(), and hold a
+Butterworth case whose -3 dB point is fp in closed form. With the slip planted in a copy, five cases
+fail.
+
+Model fault caught with room
+----------------------------
+
+``poststage_load_half`` is still caught by model_gain_h at ff_cold only, at 45.81 dBohm against 46
+(whole run). A second model-moving fault, ``poststage_pair_narrow``, writes the post-stage pair at 4.8
+um for 48 um. The model's range H transimpedance then reads 41.6 to 42.7 dBohm at the four corners,
+at least 3.3 dB under the limit.

@@ -164,8 +164,8 @@ The input is a regulated cascode, whose booster lowers the input resistance so t
 photodiode's capacitance does not set the bandwidth. A quarter-scale replica of the input stage
 sets the reference of a resistively loaded differential post-stage, and a DC-offset loop sinks a
 correction current at the input until the output offset is gone. The IP has no logic: rng_h drives
-the range switches of the main and replica loads directly, so there is no logic bench, reset test
-or digital flow.
+the range switches and a few transistor-level inverters inside the analog blocks, so there is no
+logic bench, reset test or digital flow.
 """
 
 PINS = [
@@ -195,9 +195,9 @@ Connect the photodiode between vdd and in, so that its current flows into in. Th
 takes the mean photocurrent away, so you need no coupling capacitor. Feed ibias from a 50 uA
 reference.
 
-Set rng_h before traffic starts. After a change of range the offset loop must settle again, which
-took {min(settle) / 1e3:.2f} to {max(settle) / 1e3:.2f} us to come within 15 mV (range_switch at tt
-and ss_cold), so change the range only between bursts.
+Set rng_h before traffic starts, and change it only between bursts. After a change of range the
+output came within 15 mV again in {min(settle):.0f} to {max(settle):.0f} ns (range_switch at tt
+and ss_cold).
 
 The output is not trimmed. Its offset reaches {max(offsets):.1f} mV at mean plus 3 sigma,
 more than half the swing at 10 uA pp ({1e3 * half_swing:.1f} mV in range H at tt), so the stage that
@@ -282,6 +282,9 @@ def write(run, path, pictures):
               "pattern's own spread only. The model's eyes with noise are on the page Long-PRBS "
               "records of the model.", ""]
 
+    # supply rejection
+    lines += supply_section(run, pictures)
+
     # offset
     lines += offset_section(run)
 
@@ -364,6 +367,31 @@ def wrapped(lines):
     while result and not result[-1]:
         result.pop()
     return result
+
+
+def supply_section(run, pictures):
+    lines = ["Supply rejection", "----------------", "",
+             "The gain from a ripple on vdd to outp - outn is taken with an AC source on vdd alone, "
+             "the photocurrent (50 uA) and the reference fed from a quiet supply of their own "
+             "(bench supply, extracted core). The limits are the project's own.", ""]
+    rows = []
+    for name, span, limit in (("lf_db", "100 kHz to 100 MHz", "<= -20"),
+                              ("hf_db", "100 MHz to 2 GHz", "<= -6 (stretch)")):
+        for index, range_name in enumerate(("H", "L")):
+            values = []
+            for corner in CORNERS:
+                printed = run.printed("supply", corner, name)
+                if len(printed) != 2:
+                    raise DatasheetError(f"supply at {corner} printed {len(printed)} values of "
+                                         f"{name}, not one a range")
+                values.append(printed[index])
+            rows.append(span_row(f"largest supply gain, {span}", range_name, values, 1, "dB",
+                                 limit, "extracted core, supply"))
+    lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
+    lines += [f".. image:: {pictures['supply']}", "",
+              "Gain from vdd to outp - outn at the four corners, with the limit from 100 kHz to "
+              "100 MHz dashed and the stretch limit from 100 MHz to 2 GHz dotted.", ""]
+    return lines
 
 
 def offset_section(run):
@@ -465,7 +493,8 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet.rst", help="page to write")
     args = parser.parse_args(argv)
     pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
-                "layout": "tia_core_layout.png", "sensitivity": "model_sensitivity.png"}
+                "layout": "tia_core_layout.png", "sensitivity": "model_sensitivity.png",
+                "supply": "supply_rejection.png"}
     try:
         run = Run(args.run, args.core)
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "

@@ -163,7 +163,9 @@ def write_page(path, command, run, source, data, models, rows, pictures):
     fit_rows = []
     for model in models:
         lowpass, highpass = model.lowpass, model.highpass
-        zero = "none" if math.isinf(lowpass.fz_hz) else f"{lowpass.fz_hz / 1e9:.2f} GHz"
+        # a zero a thousand times above the pole has no effect in the band and is shown as none
+        far = math.isinf(lowpass.fz_hz) or lowpass.fz_hz > 1000 * lowpass.fp_hz
+        zero = "none" if far else f"{lowpass.fz_hz / 1e9:.2f} GHz"
         fit_rows.append((model.name.upper(), f"{model.zt_db():.2f} dBohm",
                          f"{model.bandwidth_hz() / 1e9:.3f} GHz",
                          f"{data['ac_bandwidth_hz'][model.name] / 1e9:.3f} GHz",
@@ -172,6 +174,7 @@ def write_page(path, command, run, source, data, models, rows, pictures):
                          f"{model.output_noise_v * 1e3:.3f} mV"))
     lines += table(("range", "Z at 100 MHz", "bandwidth", ".ac bandwidth", "poles", "zero",
                     "low cut", "peaking", "output noise"), fit_rows) + [""]
+    lines += paragraph("A fitted zero more than a thousand times above the poles is shown as none.")
 
     # eyes
     lines += ["Eyes", "----", ""]

@@ -51,15 +51,40 @@ def plot_zt(spec_dir, out):
         axis.axhline(zt_limit - 3, color="grey", linestyle=":", linewidth=1)
         axis.axvline(bw_limit * 1e9, color="grey", linestyle="--", linewidth=1)
         axis.set_title(f"{label}: limits {zt_limit} dBohm, {bw_limit} GHz", fontsize=9)
-        axis.set_xlabel("frequency, Hz")
         axis.set_ylim(15, 60)
+    save_ranges(figure, axes, "outp - outn over photocurrent, dBohm", out)
+
+
+def save_ranges(figure, axes, ylabel, out):
+    # finish a figure of one frequency plot a range
+    for axis in axes:
+        axis.set_xlabel("frequency, Hz")
         axis.grid(True, which="both", alpha=0.3)
-    axes[0].set_ylabel("outp - outn over photocurrent, dBohm")
+    axes[0].set_ylabel(ylabel)
     axes[1].legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=80)
     plt.close(figure)
     progress(f"wrote {out}")
+
+
+def plot_supply(spec_dir, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, (level, label) in zip(axes, (("1", "range H"), ("0", "range L"))):
+        for corner in corners(spec_dir, "supply"):
+            path = os.path.join(spec_dir, "supply", corner, f"supply_{level}.raw")
+            data = read_raw(path)
+            frequency = np.real(data["frequency"])
+            gain = np.abs(data["v(outp)"] - data["v(outn)"])
+            axis.semilogx(frequency, 20 * np.log10(gain), label=corner, linewidth=1)
+            progress(f"{path}: {len(frequency)} points")
+
+        # the project's limits over their spans
+        axis.hlines(-20, 100e3, 100e6, color="grey", linestyle="--", linewidth=1)
+        axis.hlines(-6, 100e6, 2e9, color="grey", linestyle=":", linewidth=1)
+        axis.set_title(f"{label}, 50 uA of photocurrent", fontsize=9)
+        axis.set_ylim(-60, 0)
+    save_ranges(figure, axes, "outp - outn over vdd ripple, dB", out)
 
 
 def plot_noise(spec_dir, out):
@@ -129,6 +154,7 @@ def main(argv=None):
     try:
         plot_zt(args.spec_dir, os.path.join(args.out, "zt_corners.png"))
         plot_noise(args.spec_dir, os.path.join(args.out, "noise_density.png"))
+        plot_supply(args.spec_dir, os.path.join(args.out, "supply_rejection.png"))
         plot_eyes(args.spec_dir, os.path.join(args.out, "eyes_tt.png"))
     except (OSError, ValueError, KeyError) as error:
         print(f"okarange.plots: error: {error}", file=sys.stderr)

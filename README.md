@@ -18,62 +18,70 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
 
 ## Status
 
-Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. The IP has no logic: `rng_h` drives the range switches directly, so there is no logic bench, reset test or OpenROAD flow.
+Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection and a margin over each main limit. The IP has no logic: `rng_h` drives the range switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Four stretch rows are missed and stay listed in `signoff/pending`, which CI prints.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the power-down mode, the drawn post-stage, offset loop and bias, and the assembled macro.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision (the same run as the datasheet's). `tia_core` is the netlist extracted from its layout, and the other blocks are schematics with estimated wire loads. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds. The model rows judge the model that the bench `model` fits to the same transistors at each corner.
+The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision (the same run as the datasheet's). Every row simulates `tia_core` as the netlist extracted from its layout, and the post-stage, offset loop and bias as schematics with estimated wire loads. signoff's own table writes "met on the schematic" for these rows, because some blocks are schematics, although the core in them is extracted. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds. The model rows judge the model that the bench `model` fits to the same transistors at each corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| transimpedance, range H | >= 46 dBohm | 50.6 dBohm | ff_cold | met |
-| bandwidth, range H | >= 2.0 GHz | 2.62 GHz | ss_hot | met |
+| transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
+| bandwidth, range H | >= 2.0 GHz | 2.81 GHz | ss_hot | met |
 | transimpedance, range L | >= 40 dBohm | 44.9 dBohm | ff_cold | met |
-| bandwidth, range L | >= 3.5 GHz | 3.60 GHz | ss_hot | met |
-| input-referred noise, 10 MHz to 2 GHz, range H (.noise) | <= 1.6 uA rms | 0.90 uA rms | ss_hot | met |
-| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 97.1 % | ss_cold | met |
-| output offset, range H, mean and 3 sigma | within 15 mV | 9.1 mV | ff_cold | met |
-| output offset, range L, mean and 3 sigma | within 15 mV | 8.9 mV | ff_cold | met |
-| saturation margin of every biased device, 0 and 250 uA | >= 50 mV | 89.0 mV | ss_cold | met |
-| supply power, range L, idle | <= 9 mW | 3.94 mW | tt | met |
+| bandwidth, range L | >= 3.5 GHz | 4.01 GHz | ss_hot | met |
+| input-referred noise, 10 MHz to 2 GHz, range H (.noise) | <= 1.6 uA rms | 0.94 uA rms | ss_hot | met |
+| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 96.9 % | ss_hot | met |
+| output offset, range H, mean and 3 sigma | within 15 mV | 9.3 mV | ss_cold | met |
+| output offset, range L, mean and 3 sigma | within 15 mV | 9.5 mV | ss_cold | met |
+| saturation margin of every biased device, 0 and 250 uA | >= 50 mV | 84.3 mV | ss_cold | met |
+| supply power, range L, idle | <= 9 mW | 4.36 mW | tt | met |
 | bit errors, range H, 2.5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
 | bit errors, range L, 5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
-| booster loop phase margin | >= 45 deg | 70.4 deg | ff_cold | met |
-| DC-offset loop phase margin | >= 60 deg | 77.0 deg | ss_cold | met |
-| DC-offset loop low corner | <= 1 MHz | 0.24 MHz | ff_cold | met |
-| start-up, both ranges | <= 20 us | 9.1 us | ss_hot | met |
-| model against transistors, range L bandwidth | <= 10 % | 3.4 % | ff_cold | met |
-| model transimpedance, range H | >= 46 dBohm | 50.6 dBohm | ff_cold | met |
-| model bandwidth, range H | >= 2.0 GHz | 2.54 GHz | ss_hot | met |
+| booster loop phase margin | >= 45 deg | 71.7 deg | ff_cold | met |
+| DC-offset loop phase margin | >= 60 deg | 77.2 deg | ss_cold | met |
+| DC-offset loop low corner | <= 1 MHz | 0.23 MHz | ff_cold | met |
+| start-up, both ranges | <= 20 us | 4.2 us | ss_cold | met |
+| model against transistors, range L bandwidth | <= 10 % | 3.9 % | ff_cold | met |
+| model transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
+| model bandwidth, range H | >= 2.0 GHz | 2.73 GHz | ss_hot | met |
 | model transimpedance, range L | >= 40 dBohm | 44.9 dBohm | ff_cold | met |
-| model bandwidth, range L | >= 3.5 GHz | 3.53 GHz | ss_hot | met |
+| model bandwidth, range L | >= 3.5 GHz | 3.91 GHz | ss_hot | met |
+| supply gain, vdd to outp - outn, 100 kHz to 100 MHz (project) | <= -20 dB | -23.6 dB | ss_cold | met |
+| transimpedance margin, range H (project) | >= 49 dBohm | 50.5 dBohm | ff_cold | met |
+| bandwidth margin, range H (project) | >= 2.2 GHz | 2.81 GHz | ss_hot | met |
+| transimpedance margin, range L (project) | >= 43 dBohm | 44.9 dBohm | ff_cold | met |
+| bandwidth margin, range L (project) | >= 3.85 GHz | 4.01 GHz | ss_hot | met |
+| noise margin, range H (project) | <= 1.2 uA rms | 0.94 uA rms | ss_hot | met |
+| power margin, range L, every corner (project) | <= 6 mW | 5.06 mW | ff_cold | met |
+| supply gain, 100 MHz to 2 GHz (stretch) | <= -6 dB | -16.6 dB | tt | met |
 | peaking, range H (stretch) | <= 1 dB | 0.85 dB | tt, mismatch | met |
-| peaking, range L (stretch) | <= 1 dB | 0.78 dB | tt, mismatch | met |
-| R_in at the band edge (stretch) | <= 60 ohm | 98 ohm (H), 114 ohm (L) | ss_hot | missed |
-| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 17 of 30 samples | missed |
-| settling after a range change (stretch) | <= 1 us | 2.53 us | ss_cold | missed |
+| peaking, range L (stretch) | <= 1 dB | 0.65 dB | tt, mismatch | met |
+| settling after a range change (stretch) | <= 1 us | 29 ns | ss_cold | met |
+| R_in at the band edge (stretch) | <= 60 ohm | 79.2 ohm (H), 96.7 ohm (L) | ss_hot | missed |
+| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 14 of 30 samples | missed |
 
-The drawn core passes DRC and LVS in `signoff run signoff/tia_core.toml`, which also holds every saturated device of the core to 50 mV with the post-stage as its load (193 mV or more at tt, ss_cold and ff_cold). It measures 32.1 um by 61.1 um (1964 um^2). Each matched group is a row of seven units, a dummy at each end and the replica at the centre. The picture is written by `make layout-picture`.
+The drawn core passes DRC and LVS in `signoff run signoff/tia_core.toml`, which also holds every saturated device of the core to 50 mV with the post-stage as its load (162.8 mV or more at tt, ss_cold and ff_cold). It measures 32.1 um by 66.4 um (2135 um^2). Each matched group is a row of seven units, a dummy at each end and the replica at the centre. The picture is written by `make layout-picture`.
 
 <img src="doc/tia_core_layout.png" alt="layout of tia_core" width="280">
 
-The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, extracted core, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The gate sits slightly lower because the drop across R_B was kept at 0.3 V or more for booster gain, and at least 0.15 V at ss_cold.
+The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, extracted core, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The input sits slightly lower because the booster M1 was widened for bandwidth, which lowers its VGS, and the drop across R_B is kept at 0.3 V or more for booster gain at tt, and 137 mV at ss_cold.
 
 | node | range H | range L |
 |---|---|---|
-| in | 0.411 V | 0.412 V |
-| g5 (gate of M5) | 0.880 V | 0.876 V |
+| in | 0.381 V | 0.382 V |
+| g5 (gate of M5) | 0.891 V | 0.887 V |
 
 ## Pins
 
 | pin | use |
 |---|---|
 | in | photodiode anode, photocurrent flows into this pin |
-| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic, because the output needs 0.4 to 2.5 us to settle within 15 mV again. |
+| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns (range_switch at tt and ss_cold). |
 | ibias | 50 uA reference current, sunk by the block |
 | outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.9 mV), so the next stage must remove the offset before it slices. |
 | vdd, vss | 1.14 to 1.26 V supply |
