@@ -22,7 +22,7 @@ XINVP rngb rng_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * ground of the vrf side of the pair.
 XRRET vdd vret vss rppd w=8u l=2.8u b=0 m=4
 XCRA vret vss cap_cmim w=25u l=25u
-* switched out in range L, where R_L halves; the switch is about 8 ohm, small beside 25 ohm
+* switched out in range L, where R_L halves; the wide switch adds a few ohm to 25 ohm
 XCRB vret nret cap_cmim w=26.6u l=26.6u
 XMRET nret rng_h vss vss sg13_lv_nmos w=160u l=0.13u ng=16
 
@@ -37,7 +37,7 @@ XDLN1 rngdb rngdr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDLP1 rngdb rngdr vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XDLN2 rngd rngdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDLP2 rngd rngdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-* PMOS pass devices, since vr and vrf sit near 1 V; 2u in series settle 2.2 pF within ns
+* PMOS pass devices, since vr and vrf sit near 1 V; a few kohm in series, small beside 50 kohm
 XBYA1 vr rngdb bya vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XBYA2 bya rngb vrf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XBYB1 vr rngd byb vdd sg13_lv_pmos w=2u l=0.13u ng=1

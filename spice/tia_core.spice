@@ -8,9 +8,9 @@
 XM5 vo g5 in vss sg13_lv_nmos w=80u l=0.2u ng=8
 
 * main booster M1 and R_B
-* 72u/0.2u carries about 0.45 mA at gm/Id near 13; the width keeps VGS1 low for the drop across R_B
+* 72u/0.2u carries about 0.46 mA at gm/Id near 15; the width keeps VGS1 low for the drop across R_B
 XM1 g5 ins vss vss sg13_lv_nmos w=72u l=0.2u ng=4
-* about 670 ohm, a 0.31 V drop and g_m1 R_B near 4 at tt, still 0.13 V at the slow cold corner
+* about 670 ohm, a 0.31 V drop and g_m1 R_B near 4 at tt, still 0.14 V at the slow cold corner
 * Lower than the first 790 ohm to lift the pole on g5.
 XRB vdd g5 vss rppd w=4u l=10.1u b=0 m=1
 

@@ -95,7 +95,7 @@ make run     # installs the Python packages, draws the core, simulates every ben
 make test    # the CI check: draws the core, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. `make run` takes about five minutes on 8 cores and `make test` about eleven. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`.
+`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. `make run` takes about three minutes on 8 cores and `make test` about nine. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`.
 
 Records too long for CI are make targets that write their results, failures included, to doc/ with the run that made them:
 
