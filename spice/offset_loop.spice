@@ -36,9 +36,11 @@ XCI ota vdd cap_cmim w=59u l=59u
 * vss, and XMSU joins ota to mirror, the voltage at which XMP carries its balance current.
 * Once diode rises, XSU1 outweighs its weak pull-up and the inverters open XMSU with its gate at
 * vdd, so the running loop never sees it.
+* the mirror diode's length, so its current follows the diode's
 XSU1 sudet diode vss vss sg13_lv_nmos w=1u l=1u ng=1
 * weak pull-up, long for a fraction of a uA
 XSU2 sudet vss vdd vdd sg13_lv_pmos w=0.5u l=16u ng=1
+* small inverter, it drives only the gate of XMSU
 XSU3 sugate sudet vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 XSU4 sugate sudet vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 * the mirror diode sinks at most the OTA tail, so a small switch is enough

@@ -13,6 +13,7 @@ XCRS vrf vss cap_cmim w=4.8u l=4.8u
 XCSTEP vrf rngb cap_cmim w=6.8u l=6.8u
 
 * range pin inverted
+* minimum inverter, it drives only XCSTEP, the delay and two pass gates
 XINVN rngb rng_h vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XINVP rngb rng_h vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 

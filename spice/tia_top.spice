@@ -17,6 +17,7 @@ XCWIN in vss cparasitic c=5f
 XCWVBN vbn vss cparasitic c=10f
 XCWVBS vbs vss cparasitic c=5f
 XCWVBL vbl vss cparasitic c=5f
+XCWRNG rng_h vss cparasitic c=10f
 .ends tia_chain
 
 * loops closed
