@@ -307,7 +307,7 @@ The stretch rows rin_edge_h and rin_edge_l (60 ohm) were given three attempts. T
 sets R_in at the band edge, so each attempt raised the booster's speed or gain.
 
 1. The bandwidth redesign above, on the extracted core (whole run): 79.2 ohm (range H) and 96.7 ohm
-   (range L) at ss_hot, from 97.7 and 113.7 ohm. Met only at ff_cold in range H (49.1 ohm).
+   (range L) at ss_hot, from 97.7 and 113.7 ohm. Met only at ff_cold in range H (49.0 ohm).
 2. M5 at L = 0.13 um on top of it, schematic core at ss_hot: 71.1 ohm and 89.8 ohm, against 78.9 and
    97.1 ohm for the design on the same schematic basis. The drop across R_B fell to 98.6 mV at
    ss_cold, under the project's 100 mV. Not taken.

@@ -95,8 +95,8 @@ unless another run is named.
        that the next stage must remove up to 15 mV of offset before it slices. The model gives the
        10 uA sensitivity with and without the 3-sigma offset.
      - Stretch row function_10u_mismatch (bench prbs_h_10u, 30 samples at tt), listed as missed.
-       The model bench at every corner: at tt, Q = 7 needs 20.8 uA pp in range H with no offset and
-       62.7 uA pp with the 3-sigma offset of -7.8 mV.
+       The model bench at every corner: at tt, Q = 7 needs 21.0 uA pp in range H with no offset and
+       63.5 uA pp with the 3-sigma offset of -7.8 mV.
    * - S2
      - The binding rows hold with the core extracted, but every bench loads the schematic with
        estimated wire loads, so layout capacitance could take range L below 3.5 GHz unseen.
@@ -191,7 +191,7 @@ unless another run is named.
        offset and with the 3-sigma offset.
      - The model bench at every corner. Its mean and sigma equal those of the offset rows' 30
        samples at every corner (datasheet, Output offset), because it draws the same mismatch. At
-       tt the input for Q = 7 is 20.8 uA pp in range H with no offset and 62.7 uA pp with -7.8 mV.
+       tt the input for Q = 7 is 21.0 uA pp in range H with no offset and 63.5 uA pp with -7.8 mV.
    * - L5
      - A first-order loop cut cannot show the loop's low-frequency bump, and points far above the
        band edge bend a whole-sweep fit near it.
