@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_h ac_l noise_h eye_l prbs_h prbs_l prbs_h_10u offset_h offset_l power_l headroom \
-           stab_rgc stab_loop startup rgc range_switch model op_point
+           stab_rgc stab_loop startup rgc range_switch supply supply_bond model op_point
 STIMULI := benches/prbs7_5g.inc benches/prbs7_2g5.inc
 
 # print the results table of a signoff sim log
@@ -37,12 +37,16 @@ run: setup stimuli layout
 	  $(call show_table,build/run_tt.log)
 
 # datasheet and its plots from the last whole sign-off runs (make signoff first)
+# The bond-wire supply bench has no row, so signoff run leaves it out and it runs here.
 SIGNOFF_RUN := build/signoff/okarange_tia
+BOND_RUN := build/signoff/supply_bond
 datasheet:
 	@test -f $(SIGNOFF_RUN)/report.json && test -f build/signoff/tia_core/report.json || \
 	  { echo "no whole sign-off run in build/signoff, run make signoff first"; exit 1; }
-	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --out doc
-	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --core build/signoff/tia_core --out doc/datasheet.rst
+	signoff sim signoff/okarange_tia.toml supply_bond --corner tt,ss_cold,ss_hot,ff_cold --out $(BOND_RUN)
+	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --bond $(BOND_RUN)/spec --out doc
+	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --core build/signoff/tia_core --bond $(BOND_RUN) \
+	  --out doc/datasheet.rst
 
 # long-PRBS eyes and sensitivity of the model at tt, outside CI
 MODEL_RUN := signoff sim signoff/okarange_tia.toml model --corner tt --samples 0 --out build/signoff/model_tt

@@ -22,7 +22,7 @@ set num_threads=1
 save v(outp) v(outn)
 tran 2n 30.5u 0 5n
 
-* settle to 15 mV of the value reached 15 us later
+* settle to 15 mV and to 1 mV of the value reached 15 us later
 * Range L has the slowest loop, about 3 us, so shorter segments end before it settles.
 let vdiff = v(outp) - v(outn)
 meas tran final_l find vdiff at=15.4u
@@ -31,9 +31,15 @@ let error_l = abs(vdiff - final_l) + (time lt 0.5e-6)
 let error_h = abs(vdiff - final_h) + (time lt 15.5e-6)
 meas tran tl when error_l=0.015 cross=last from=0 to=15.4u
 meas tran th when error_h=0.015 cross=last from=0 to=30.4u
+meas tran tl_fine when error_l=0.001 cross=last from=0 to=15.4u
+meas tran th_fine when error_h=0.001 cross=last from=0 to=30.4u
 let settle_l = (tl - 0.5u)*1e9
 let settle_h = (th - 15.5u)*1e9
+let fine_l = (tl_fine - 0.5u)*1e9
+let fine_h = (th_fine - 15.5u)*1e9
 echo "settle_ns = $&settle_l"
 echo "settle_ns = $&settle_h"
+echo "settle_1mv_ns = $&fine_l"
+echo "settle_1mv_ns = $&fine_h"
 .endc
 .end

@@ -174,6 +174,13 @@ H, near 300 kHz, where the offset loop is crossing over) and -16.6 dB at worst a
 .. image:: supply_rejection.png
    :width: 600
 
+Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.6 uA
+of photocurrent in range L (ff_cold), against 4.5 uA in range H, because range L has the lower gain.
+Bench ``supply_bond`` feeds the same ripple through 1 nH and 0.5 ohm, a bond wire with no decoupling.
+The wire resonates with the IP's own capacitance on vdd between 2.5 and 3.7 GHz, and the figure from
+100 MHz to 2 GHz rises to 9.5 uA (``make datasheet`` runs it at the four corners). Decoupling inside
+the macro is left for the top-level assembly.
+
 The remaining peak near 300 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
 diode, so the OTA output follows vdd with 0.955 of the ripple and M_P's current moves between the
 loop's crossing and the mirror filter's pole. The design notes give the trials.

@@ -6,7 +6,8 @@ the plan. Each finding below has the case that failed, its severity, the fix tak
 the run or test that covers it now. Cases S1 and S2 came from a second reading of the plan and were
 checked by simulation. Cases B1 to B7 came from a reading of the first build, and L1 to L5 from a
 reading of the layout and model plan. Cases P1 to P7 came from runs and readings of the signed-off
-front end, and D1 to D5 from a reading of the plan beyond the specification. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
+front end, and D1 to D5 from a reading of the plan beyond the specification. Cases F1 to F5 came
+from a reading and a clean-clone run of the supply and margin work. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with ``tia_core`` extracted from its layout and the other blocks on the schematic,
 unless another run is named.
 
@@ -296,3 +297,49 @@ unless another run is named.
        OTA output to its mirror node while M_P carries no current. The precharge in power-down
        waits for the power-down mode.
      - startup at every corner (4.2 us worst). wake_up is not built yet (``signoff/pending``).
+   * - F1
+     - Above 100 MHz the supply still reaches the output (-16.6 dB at worst from 1 to 2 GHz), and
+       referred to the input, 10 mV of ripple there equals several microamperes of photocurrent in
+       range L. The bench drives vdd from an ideal source, so no user could see what a package adds.
+     - medium
+     - The datasheet gives the input-referred current per 10 mV of ripple against frequency, both
+       ranges, four corners, from the supply bench and the AC benches of the same run. A bench
+       ``supply_bond`` feeds the ripple through 1 nH and 0.5 ohm and prints the same two bands; it
+       is a figure, not a row. Decoupling inside the macro waits for the macro.
+     - Datasheet, Supply rejection: up to 7.59 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
+       ideal source and 9.47 uA through the bond wire, which resonates with the IP's own
+       capacitance between 2.5 and 3.7 GHz (``supply_bond`` at the four corners, run by ``make
+       datasheet``).
+   * - F2
+     - ``make run`` left the supply bench out of its list, so its table had no supply rejection.
+     - low
+     - ``make run`` lists ``supply`` (and ``supply_bond``). A test asks make for its bench list and
+       compares it with the bench of every row of ``signoff/okarange_tia.toml`` at tt.
+     - ``tests/test_makefile.py``, which failed on the old list (it named ``supply`` as left out),
+       and ``make run`` on a fresh clone.
+   * - F3
+     - After a range change the output is within 15 mV in tens of nanoseconds but within 1 mV only
+       after about a microsecond at ss_cold, and the pin table gave only the first figure.
+     - low
+     - ``range_switch`` prints the time to 1 mV (settle_1mv_ns) beside the time to 15 mV. The
+       README's pin table and the datasheet give both.
+     - range_switch in the whole run: 15 mV in 14 to 29 ns, 1 mV in 35 to 1247 ns (1247 ns at
+       ss_cold, range L to H).
+   * - F4
+     - The schematic capacitors add up to about 20,800 um^2 of cap_cmim, ten times the drawn core.
+     - low
+     - After the blocks are drawn, try MOS capacitance for the bias and mirror filters where the
+       node keeps the device in inversion at every corner.
+     - Not built yet. The undrawn blocks are listed in ``signoff/pending``.
+   * - F5
+     - ``prbs_h`` ran its three amplitudes in one ngspice process, about 4 minutes at tt against its
+       own 5-minute limit, and timed out on a loaded machine.
+     - medium
+     - ``prbs_h`` and ``prbs_l`` are command benches that run the three amplitudes as three ngspice
+       runs side by side, one thread each, and print each count and the worst as ``errors``. The
+       largest time step is 1/40 of a bit (10 ps at 2.5 Gb/s, 5 ps at 5 Gb/s, from 5 ps and 4 ps),
+       which halves each range H run and cuts each range L run by about a third.
+     - Whole run: prbs_h took 78 s at tt (211 s before) and prbs_l 67 s (137 s before), against 300
+       s. The eye openings at bit centre equal those of the old step to 0.1 % at every corner and
+       amplitude. ``tests/test_prbs_step.py`` runs both ranges at tt at the bench's step and at half
+       of it and holds the opening within 1 %.

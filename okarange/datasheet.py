@@ -9,14 +9,20 @@ import re
 import sys
 import textwrap
 
+import numpy as np
+
 from okarange.model_records import microamps
+from okarange.rawfile import read_raw
 from okarange.record import RecordError, number
+from okarange.supply import RIPPLE_V, band_peak, input_referred_a
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADROOM_LINE = re.compile(r"^# range (\w), (\d+) uA, (\S+) (.+?) \(([^)]*)\): VDS ([-\d.]+) V, "
                            r"VDS,sat ([-\d.]+) V$")
-COMMAND_BENCHES = ("headroom", "rgc", "model")
+COMMAND_BENCHES = ("headroom", "rgc", "model", "prbs_h", "prbs_l")
+SUPPLY_BANDS = (("100 kHz to 100 MHz", 100e3, 100e6), ("100 MHz to 2 GHz", 100e6, 2e9))
+SUPPLY_RANGES = (("H", "1", "ac_h"), ("L", "0", "ac_l"))
 TABLE = "\0"
 WIDTH = 100
 
@@ -32,7 +38,7 @@ def progress(message):
 class Run:
     """Figures of one whole sign-off run, read from its folder."""
 
-    def __init__(self, folder, core_folder):
+    def __init__(self, folder, core_folder, bond_folder):
         self.folder = folder
         self.spec = os.path.join(folder, "spec")
         report_path = os.path.join(folder, "report.json")
@@ -42,6 +48,8 @@ class Run:
         self.rows = read_values(os.path.join(self.spec, "values.csv"))
         self.core_folder = core_folder
         self.core = read_json(os.path.join(core_folder, "report.json"))
+        self.bond_folder = bond_folder
+        self.bond_spec = os.path.join(bond_folder, "spec")
 
     def row(self, name):
         if name not in self.rows:
@@ -60,10 +68,10 @@ class Run:
             raise DatasheetError(f"row {name} has several values at a corner")
         return [(pick or min)(values[corner]) for corner in CORNERS]
 
-    def printed(self, bench, corner, name):
+    def printed(self, bench, corner, name, spec=None):
         # every value a bench printed under a name at one corner
         log = "command.log" if bench in COMMAND_BENCHES else "run.log"
-        path = os.path.join(self.spec, bench, corner, log)
+        path = os.path.join(spec or self.spec, bench, corner, log)
         values = []
         for line in read_lines(path):
             match = FIGURE_LINE.match(line)
@@ -186,8 +194,19 @@ CONDITIONS = [
     ("load on outp and on outn", "", "50", "", "fF"),
 ]
 
+def settle_fine(run):
+    # time to 1 mV after a range change, at the corners where range_switch runs
+    values = {}
+    for where, _ in run.row("range_settle"):
+        values[where] = run.printed("range_switch", where, "settle_1mv_ns")
+    if "tt" not in values:
+        raise DatasheetError("range_switch has no value at tt")
+    return values
+
+
 def use_text(run):
     settle = [value for _, value in run.row("range_settle")]
+    fine = [value for values in settle_fine(run).values() for value in values]
     offsets = [abs(value) for row in ("offset_h", "offset_l") for _, value in run.row(row)]
     half_swing = 10 ** (run.at_corners("zt_h")[0] / 20) * 10e-6 / 2
     return f"""\
@@ -196,8 +215,11 @@ takes the mean photocurrent away, so you need no coupling capacitor. Feed ibias 
 reference.
 
 Set rng_h before traffic starts, and change it only between bursts. After a change of range the
-output came within 15 mV again in {min(settle):.0f} to {max(settle):.0f} ns (range_switch at tt
-and ss_cold).
+output came within 15 mV again in {min(settle):.0f} to {max(settle):.0f} ns, but within 1 mV only
+after {min(fine):.0f} to {max(fine):.0f} ns, because the offset loop removes the last millivolt at the
+pace of its low corner (range_switch at tt and ss_cold). At 10 uA pp the output swings only
+{2e3 * half_swing:.1f} mV pp in range H at tt, so wait for the longer time before you send the
+smallest input.
 
 The output is not trimmed. Its offset reaches {max(offsets):.1f} mV at mean plus 3 sigma,
 more than half the swing at 10 uA pp ({1e3 * half_swing:.1f} mV in range H at tt), so the stage that
@@ -307,6 +329,11 @@ def write(run, path, pictures):
     rows.append(["settling to 15 mV after a range change", "both", fixed(min(settle), 0),
                  fixed(max(settle_tt), 0), fixed(max(settle), 0), "ns", "<= 1000 (stretch)",
                  f"{extracted}, range_switch at tt and ss_cold"])
+    fine = settle_fine(run)
+    every = [value for values in fine.values() for value in values]
+    rows.append(["settling to 1 mV after a range change", "both", fixed(min(every), 0),
+                 fixed(max(fine["tt"]), 0), fixed(max(every), 0), "ns", "",
+                 f"{extracted}, range_switch at tt and ss_cold"])
     lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
     lines += ["The loop figures are the worst over both ranges and over 0 and 250 uA of DC "
               "photocurrent. Start-up ramps the supply with rng_h following it, in both ranges. "
@@ -369,28 +396,90 @@ def wrapped(lines):
     return result
 
 
+def supply_currents(run, corner, level, ac_bench, spec, bench):
+    # photocurrent per 10 mV of ripple from one supply run and the same corner's transimpedance
+    supply = read_raw(os.path.join(spec, bench, corner, f"{bench}_{level}.raw"))
+    ac = read_raw(os.path.join(run.spec, ac_bench, corner, "ac.raw"))
+    frequency = np.real(supply["frequency"])
+    current = input_referred_a(frequency, supply["v(outp)"] - supply["v(outn)"],
+                               ac["frequency"], ac["v(outp)"] - ac["v(outn)"])
+    return frequency, current
+
+
+def bond_finished(run):
+    path = os.path.join(run.bond_folder, "spec", "table.md")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"no supply_bond run in {run.bond_folder}")
+    return datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+
+
 def supply_section(run, pictures):
+    ripple_mv = f"{1e3 * RIPPLE_V:g} mV"
     lines = ["Supply rejection", "----------------", "",
              "The gain from a ripple on vdd to outp - outn is taken with an AC source on vdd alone, "
              "the photocurrent (50 uA) and the reference fed from a quiet supply of their own "
              "(bench supply, extracted core). The limits are the project's own.", ""]
     rows = []
-    for name, span, limit in (("lf_db", "100 kHz to 100 MHz", "<= -20"),
-                              ("hf_db", "100 MHz to 2 GHz", "<= -6 (stretch)")):
-        for index, range_name in enumerate(("H", "L")):
-            values = []
-            for corner in CORNERS:
-                printed = run.printed("supply", corner, name)
-                if len(printed) != 2:
-                    raise DatasheetError(f"supply at {corner} printed {len(printed)} values of "
-                                         f"{name}, not one a range")
-                values.append(printed[index])
-            rows.append(span_row(f"largest supply gain, {span}", range_name, values, 1, "dB",
-                                 limit, "extracted core, supply"))
+    for name, (span, _, _), limit in (("lf_db", SUPPLY_BANDS[0], "<= -20"),
+                                      ("hf_db", SUPPLY_BANDS[1], "<= -6 (stretch)")):
+        for index, (range_name, _, _) in enumerate(SUPPLY_RANGES):
+            for bench, spec, source, row_limit in (
+                    ("supply", run.spec, "extracted core, supply", limit),
+                    ("supply_bond", run.bond_spec, "extracted core, supply_bond", "")):
+                values = []
+                for corner in CORNERS:
+                    printed = run.printed(bench, corner, name, spec)
+                    if len(printed) != 2:
+                        raise DatasheetError(f"{bench} at {corner} printed {len(printed)} values of "
+                                             f"{name}, not one a range")
+                    values.append(printed[index])
+                wire = ", bond wire" if bench == "supply_bond" else ""
+                rows.append(span_row(f"largest supply gain, {span}{wire}", range_name, values, 1,
+                                     "dB", row_limit, source))
+    lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
+
+    # the same ripple as an input current
+    finished = bond_finished(run)
+    resonance = []
+    for corner in CORNERS:
+        for _, level, _ in SUPPLY_RANGES:
+            bond = read_raw(os.path.join(run.bond_spec, "supply_bond", corner,
+                                         f"supply_bond_{level}.raw"))
+            resonance.append(band_peak(np.real(bond["frequency"]), np.abs(bond["v(vdd)"]),
+                                       100e6, 20e9)[1])
+    lines += [f"Referred to the input, {ripple_mv} of ripple moves outp - outn as far as the "
+              "photocurrent below does. It is the supply gain divided by the transimpedance at the "
+              "same frequency, from the supply bench and ac_h or ac_l of the same run. Compare it "
+              "with the smallest input of 10 uA pp. Above 1 GHz the ripple weighs more in range L, "
+              "whose gain is lower.", "",
+              "The bond-wire rows feed the ripple through 1 nH and 0.5 ohm in series with vdd, as "
+              "a package would, with no decoupling of your own on the pin (bench supply_bond, "
+              "``signoff sim signoff/okarange_tia.toml supply_bond --corner "
+              f"tt,ss_cold,ss_hot,ff_cold`` that finished on {finished:%Y-%m-%d %H:%M UTC}, on the "
+              "same netlists). It is a figure for you to plan with and no row judges it. The wire "
+              "resonates with the IP's own capacitance on vdd between "
+              f"{min(resonance) / 1e9:.1f} and {max(resonance) / 1e9:.1f} GHz, where the ripple "
+              "on the pin peaks, and this raises the ripple at the output from 1 to 2 GHz.", ""]
+    rows = []
+    for band, low, high in SUPPLY_BANDS:
+        for range_name, level, ac_bench in SUPPLY_RANGES:
+            for bench, spec, wire in (("supply", run.spec, ""),
+                                      ("supply_bond", run.bond_spec, ", bond wire")):
+                values = []
+                for corner in CORNERS:
+                    frequency, current = supply_currents(run, corner, level, ac_bench, spec, bench)
+                    values.append(1e6 * band_peak(frequency, current, low, high)[0])
+                rows.append(span_row(f"largest input current, {band}{wire}", range_name, values,
+                                     2, "uA", "", f"extracted core, {bench} and {ac_bench}"))
     lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
     lines += [f".. image:: {pictures['supply']}", "",
               "Gain from vdd to outp - outn at the four corners, with the limit from 100 kHz to "
-              "100 MHz dashed and the stretch limit from 100 MHz to 2 GHz dotted.", ""]
+              "100 MHz dashed and the stretch limit from 100 MHz to 2 GHz dotted. The dashed "
+              "curves take the ripple through the bond wire.", "",
+              f".. image:: {pictures['supply_input']}", "",
+              f"Photocurrent per {ripple_mv} of ripple at the four corners, from an ideal source "
+              "(solid) and through the bond wire (dashed). The shaded band runs from 100 MHz to "
+              "2 GHz.", ""]
     return lines
 
 
@@ -490,17 +579,19 @@ def main(argv=None):
     parser.add_argument("run", help="folder of the whole signoff run of okarange_tia")
     parser.add_argument("--core", default="build/signoff/tia_core",
                         help="folder of the signoff run of tia_core")
+    parser.add_argument("--bond", default="build/signoff/supply_bond",
+                        help="folder of the signoff sim run of supply_bond")
     parser.add_argument("--out", default="doc/datasheet.rst", help="page to write")
     args = parser.parse_args(argv)
     pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
                 "layout": "tia_core_layout.png", "sensitivity": "model_sensitivity.png",
-                "supply": "supply_rejection.png"}
+                "supply": "supply_rejection.png", "supply_input": "supply_input.png"}
     try:
-        run = Run(args.run, args.core)
+        run = Run(args.run, args.core, args.bond)
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "
                  f"{sum(len(values) for values in run.rows.values())} values")
         write(run, args.out, pictures)
-    except (DatasheetError, RecordError) as error:
+    except (DatasheetError, RecordError, ValueError, KeyError) as error:
         print(f"okarange.datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,9 +12,12 @@ import numpy as np
 
 from okarange.prbs import Stimulus
 from okarange.rawfile import read_raw
+from okarange.supply import RIPPLE_V, input_referred_a
 
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_cold")
 RANGES = (("ac_h", "range H", 46, 2.0), ("ac_l", "range L", 40, 3.5))
+SUPPLY_RANGES = (("1", "ac_h", "range H"), ("0", "ac_l", "range L"))
+COLOURS = dict(zip(CORNER_ORDER, ("tab:blue", "tab:orange", "tab:green", "tab:red")))
 EYES = (("prbs_h", "range H, 2.5 Gb/s", 2.5e9), ("prbs_l", "range L, 5 Gb/s", 5e9))
 AMPLITUDES = (("prbs_10u.raw", "10 uA pp"), ("prbs_100u.raw", "100 uA pp"),
               ("prbs_500u.raw", "500 uA pp"))
@@ -68,23 +71,54 @@ def save_ranges(figure, axes, ylabel, out):
     progress(f"wrote {out}")
 
 
-def plot_supply(spec_dir, out):
+def supply_gain(folder, corner, level, stem):
+    path = os.path.join(folder, corner, f"{stem}_{level}.raw")
+    data = read_raw(path)
+    progress(f"{path}: {len(data['frequency'])} points")
+    return np.real(data["frequency"]), data["v(outp)"] - data["v(outn)"]
+
+
+def plot_supply(spec_dir, bond_dir, out):
+    # ideal source solid, bond wire dashed
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for axis, (level, label) in zip(axes, (("1", "range H"), ("0", "range L"))):
+    for axis, (level, _, label) in zip(axes, SUPPLY_RANGES):
         for corner in corners(spec_dir, "supply"):
-            path = os.path.join(spec_dir, "supply", corner, f"supply_{level}.raw")
-            data = read_raw(path)
-            frequency = np.real(data["frequency"])
-            gain = np.abs(data["v(outp)"] - data["v(outn)"])
-            axis.semilogx(frequency, 20 * np.log10(gain), label=corner, linewidth=1)
-            progress(f"{path}: {len(frequency)} points")
+            frequency, gain = supply_gain(os.path.join(spec_dir, "supply"), corner, level, "supply")
+            axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS.get(corner),
+                          label=corner, linewidth=1)
+        for corner in corners(bond_dir, "supply_bond"):
+            frequency, gain = supply_gain(os.path.join(bond_dir, "supply_bond"), corner, level,
+                                          "supply_bond")
+            axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), "--", linewidth=0.8,
+                          color=COLOURS.get(corner))
 
         # the project's limits over their spans
         axis.hlines(-20, 100e3, 100e6, color="grey", linestyle="--", linewidth=1)
         axis.hlines(-6, 100e6, 2e9, color="grey", linestyle=":", linewidth=1)
-        axis.set_title(f"{label}, 50 uA of photocurrent", fontsize=9)
+        axis.set_title(f"{label}, 50 uA; dashed: through 1 nH and 0.5 ohm", fontsize=9)
         axis.set_ylim(-60, 0)
     save_ranges(figure, axes, "outp - outn over vdd ripple, dB", out)
+
+
+def plot_supply_input(spec_dir, bond_dir, out):
+    # photocurrent that moves the output as far as 10 mV of ripple
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for axis, (level, ac_bench, label) in zip(axes, SUPPLY_RANGES):
+        for corner in corners(spec_dir, "supply"):
+            path = os.path.join(spec_dir, ac_bench, corner, "ac.raw")
+            data = read_raw(path)
+            zt_frequency = np.real(data["frequency"])
+            zt = data["v(outp)"] - data["v(outn)"]
+            for folder, bench, style in ((spec_dir, "supply", "-"), (bond_dir, "supply_bond", "--")):
+                frequency, gain = supply_gain(os.path.join(folder, bench), corner, level, bench)
+                current = input_referred_a(frequency, gain, zt_frequency, zt)
+                keep = frequency >= 100e3
+                axis.loglog(frequency[keep], 1e6 * current[keep], style, color=COLOURS.get(corner),
+                            linewidth=1 if style == "-" else 0.8,
+                            label=corner if style == "-" else None)
+        axis.axvspan(100e6, 2e9, color="grey", alpha=0.1)
+        axis.set_title(f"{label}; dashed: through 1 nH and 0.5 ohm", fontsize=9)
+    save_ranges(figure, axes, f"input current per {1e3 * RIPPLE_V:g} mV of ripple, uA", out)
 
 
 def plot_noise(spec_dir, out):
@@ -149,12 +183,14 @@ def plot_eyes(spec_dir, out, corner="tt"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.plots")
     parser.add_argument("spec_dir", help="spec folder of a whole signoff run of okarange_tia")
+    parser.add_argument("--bond", required=True, help="spec folder of the supply_bond run")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     try:
         plot_zt(args.spec_dir, os.path.join(args.out, "zt_corners.png"))
         plot_noise(args.spec_dir, os.path.join(args.out, "noise_density.png"))
-        plot_supply(args.spec_dir, os.path.join(args.out, "supply_rejection.png"))
+        plot_supply(args.spec_dir, args.bond, os.path.join(args.out, "supply_rejection.png"))
+        plot_supply_input(args.spec_dir, args.bond, os.path.join(args.out, "supply_input.png"))
         plot_eyes(args.spec_dir, os.path.join(args.out, "eyes_tt.png"))
     except (OSError, ValueError, KeyError) as error:
         print(f"okarange.plots: error: {error}", file=sys.stderr)

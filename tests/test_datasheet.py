@@ -26,7 +26,7 @@ def make_run(folder, margins, values="row,where,value,unit,netlist\n"):
         log = folder / "spec" / "headroom" / corner / "command.log"
         log.parent.mkdir(parents=True)
         log.write_text(HEADROOM.format(first=first, second=second))
-    return Run(str(folder), str(core))
+    return Run(str(folder), str(core), str(folder / "bond"))
 
 
 @pytest.mark.parametrize("margins, least, where", [

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, run_ngspice
+from okarange import prbs_bench
 from okarange.eye import slice_eye
 from okarange.prbs import Stimulus, write_pwl_include
 from okarange.rawfile import read_raw
@@ -193,3 +194,37 @@ def test_bad_waveforms(tmp_path, simulated):
     shutil.copy(folder / "eye.raw", folder / "bad.raw")
     done, figures = post(folder, "errors", "--rate", "5e9", "--periods", "2", "--raw", "bad.raw")
     assert failed_quietly(done, figures, "NaN")
+
+
+def test_prbs_bench_counts(tmp_path, simulated):
+    folder = run_folder(tmp_path, simulated, RAWS)
+
+    # the same slicer as the errors post, one raw file an amplitude
+    counts = {label: prbs_bench.count_errors(str(folder), "h", label)
+              for label in ("10u", "100u", "500u")}
+    assert counts == {"10u": 63, "100u": 0, "500u": 0}
+
+
+@pytest.mark.parametrize("counts", [
+    {"10u": 63, "100u": 0, "500u": 2},
+    {"10u": 2, "100u": 0, "500u": 63},
+    {"10u": 0, "100u": 63, "500u": 2},
+])
+def test_prbs_bench_reports_worst(counts):
+    lines = prbs_bench.figures(counts)
+    assert lines[:-1] == [(f"errors_{label}", count) for label, count in counts.items()]
+    assert lines[-1] == ("errors", 63)
+
+
+def test_prbs_bench_bad_input(tmp_path, simulated):
+    folder = run_folder(tmp_path, simulated, RAWS[:2])
+
+    # missing run, missing vector, no amplitude at all
+    with pytest.raises(ValueError, match="not found"):
+        prbs_bench.count_errors(str(folder), "h", "500u")
+    data = read_raw(simulated / "prbs_10u.raw")
+    write_raw(folder / "prbs_10u.raw", ["time", "v(outp)"], [data["time"], data["v(outp)"]])
+    with pytest.raises(prbs_bench.BenchError, match="v\\(outn\\)"):
+        prbs_bench.count_errors(str(folder), "h", "10u")
+    with pytest.raises(prbs_bench.BenchError):
+        prbs_bench.figures({})

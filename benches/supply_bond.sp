@@ -1,0 +1,48 @@
+okarange-tia supply rejection through a bond wire, both ranges
+.param rng=1
+.include spice/tia_top.spice
+
+* ripple through a bond wire into the vdd pin
+Vsupply supply 0 dc {vdd} ac 1
+Rbond supply bond 0.5
+Lbond bond vdd 1n
+
+* reference and photocurrent from a quiet node of their own
+Vquiet quiet 0 {vdd}
+Iref quiet ibias 50u
+Ipd quiet in dc 50u
+
+* range pin through 1 kohm
+Vrng rng 0 {rng*vdd}
+Rrng rng rng_h 1k
+
+Cpd in 0 250f
+Cloadp outp 0 50f
+Cloadn outn 0 50f
+XDUT vdd 0 in rng_h ibias outp outn tia_top
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdd)
+
+* range H then range L
+foreach range 1 0
+  alterparam rng=$range
+  reset
+  op
+  ac dec 40 10k 5g
+  write supply_bond_{$range}.raw v(outp) v(outn) v(vdd)
+
+* gain from the source's ripple to outp - outn
+  let gdb = db(v(outp) - v(outn))
+  meas ac lf_db max gdb from=100k to=100meg
+  meas ac hf_db max gdb from=100meg to=2g
+  let pin_db = db(v(vdd))
+  meas ac pin_peak_db max pin_db from=10k to=5g
+  echo "range $range"
+  echo "lf_db = $&lf_db"
+  echo "hf_db = $&hf_db"
+  echo "pin_peak_db = $&pin_peak_db"
+end
+.endc
+.end

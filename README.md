@@ -20,7 +20,7 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
 
 Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection and a margin over each main limit. The IP has no logic: `rng_h` drives the range switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the power-down mode, the drawn post-stage, offset loop and bias, and the assembled macro.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the power-down mode, the drawn post-stage, offset loop and bias, the assembled macro, and the limiting amplifier with the lane that joins it to the front end.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
@@ -81,10 +81,10 @@ The input node and the gate of M5 sit at the levels below (bench `op_point` in `
 | pin | use |
 |---|---|
 | in | photodiode anode, photocurrent flows into this pin |
-| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns (range_switch at tt and ss_cold). |
+| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns, but within 1 mV only after 35 to 1247 ns, which matters at 10 uA pp (range_switch at tt and ss_cold, whole run). |
 | ibias | 50 uA reference current, sunk by the block |
 | outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.9 mV), so the next stage must remove the offset before it slices. |
-| vdd, vss | 1.14 to 1.26 V supply |
+| vdd, vss | 1.14 to 1.26 V supply. Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.6 uA of photocurrent in range L, and 9.5 uA through a bond wire of 1 nH and 0.5 ohm (whole run and the datasheet's supply_bond run), so keep the supply quiet or decouple it. |
 
 ## Using the project
 
@@ -104,14 +104,14 @@ Records too long for CI are make targets that write their results, failures incl
 | `make offset-record` | the offset rows over 300 mismatch seeds at tt (doc/offset_record.rst) |
 | `make crossings` | the shortest benches at the crossing corners (doc/crossings_record.rst, discussed in doc/crossings.rst) |
 | `make model-records` | the model's PRBS15 and PRBS31 eyes of 100000 bits and its sensitivity against offset (doc/model_records.rst) |
-| `make datasheet` | the datasheet and its plots, from the last whole sign-off runs (`make signoff` first) |
+| `make datasheet` | the datasheet and its plots, from the last whole sign-off runs (`make signoff` first) and a run of the bond-wire supply bench `supply_bond` at the four corners |
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias, and tia_top.spice, whose tia_chain joins them |
 | benches/ | ngspice testbenches, one for each figure, and the generated PRBS7 sources |
 | layout/ | the Magic script of the drawn core, the EXTBlock step and the layout picture script |
-| okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
+| okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the PRBS bench (prbs_bench.py, one ngspice run per amplitude, side by side), the supply ripple referred to the input (supply.py), the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
 | signoff/ | the sign-off configurations (the whole front end, and the drawn core), the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | doc/ | design, layout and crossing notes, the review table, the failures met on the way, and the plots |
