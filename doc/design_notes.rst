@@ -388,18 +388,19 @@ PRBS benches near their time limit
 ----------------------------------
 
 ``prbs_h`` ran its three amplitudes one after another in one ngspice process. In a whole run it took
-211 s at tt and 232 s at ff_cold against its own limit of 300 s, and a run on a loaded machine timed
-out. Three transients of the extracted front end at range H, 10 uA pp, tt, run on their own, took 74
-s with a largest step of 5 ps, 37 s with 10 ps and 23 s with 20 ps, so the step, not the circuit,
-set the run time. The openings at bit centre were 3.69115, 3.69109 and 3.69232 mV. At 20 ps the best
-sampling phase moved by 100 ps, because the slicer found a flat top, so the step stopped at 10 ps.
-Range L at 5 Gb/s gave 1.95459 mV at 2.5 ps, 1.95450 mV at 4 ps, 1.95441 mV at 5 ps and 1.95404 mV at
-8 ps, with 68, 44, 30 and 23 s.
+211 s at tt and 232 s at ff_cold against its own limit of 300 s, and a whole run on a loaded machine
+timed out (Design review, F5). Three transients of the extracted front end at range H, 10 uA pp, tt,
+run side by side on an idle machine, took 74 s with a largest step of 5 ps, 37 s with 10 ps and 23 s
+with 20 ps, so the step, not the circuit, set the run time. The openings at bit centre were 3.69115,
+3.69109 and 3.69232 mV. At 20 ps the best sampling phase moved by 100 ps, because the slicer found a
+flat top, so 10 ps was kept. Range L at 5 Gb/s gave 1.95459 mV at 2.5 ps, 1.95450 mV at 4 ps,
+1.95441 mV at 5 ps and 1.95404 mV at 8 ps, with 68, 44, 30 and 23 s.
 
-The bench is now ``okarange.prbs_bench``, which writes one deck per amplitude and runs the three side
-by side, one thread each, with a largest step of 1/40 of a bit (10 ps and 5 ps). It prints each
-count and the worst as ``errors``, which the locked rows read. In the whole run ``prbs_h`` took 78 to
-83 s and ``prbs_l`` 67 to 74 s over the four corners, and every opening at bit centre equals the old
-run's to 0.1 % (for example 181.4 mV at 500 uA pp, range H, tt, and 87.65 mV at 500 uA pp, range L,
-ff_cold, in both). In ``signoff run signoff/okarange_tia.toml`` on 8 cores, the spec check fell from
-578 to 430 s and the faults check from 208 to 175 s, because the longer step also saves CPU time.
+The bench is now ``okarange.prbs_bench``, which writes one deck per amplitude and runs the three
+side by side, one thread each, with a largest step of 1/40 of a bit (10 ps and 5 ps). It prints each
+count and the worst as ``errors``, which the locked rows read. In a whole run of this revision
+``prbs_h`` took 78 to 83 s and ``prbs_l`` 67 to 74 s over the four corners, and every opening at bit
+centre equals the old run's to 0.1 % (for example 181.4 mV at 500 uA pp, range H, tt, and 87.65 mV
+at 500 uA pp, range L, ff_cold, in both). In ``signoff run signoff/okarange_tia.toml`` on 8 cores,
+the spec check fell from 578 to 430 s and the faults check from 208 to 175 s, because the longer
+step also saves CPU time.

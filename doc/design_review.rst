@@ -339,7 +339,8 @@ unless another run is named.
        runs side by side, one thread each, and print each count and the worst as ``errors``. The
        largest time step is 1/40 of a bit (10 ps at 2.5 Gb/s, 5 ps at 5 Gb/s, from 5 ps and 4 ps),
        which halves each range H run and cuts each range L run by about a third.
-     - Whole run: prbs_h took 78 s at tt (211 s before) and prbs_l 67 s (137 s before), against 300
-       s. The eye openings at bit centre equal those of the old step to 0.1 % at every corner and
-       amplitude. ``tests/test_prbs_step.py`` runs both ranges at tt at the bench's step and at half
+     - In the clean-clone ``.ci/run`` of this revision, prbs_h and prbs_l took 83 s each at tt
+       against 300 s, where a whole run of the revision before gave 211 s and 137 s. The eye
+       openings at bit centre of a whole run equal those of the old step to 0.1 % at every corner
+       and amplitude. ``tests/test_prbs_step.py`` runs both ranges at tt at the bench's step and at half
        of it and holds the opening within 1 %.
