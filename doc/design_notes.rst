@@ -404,3 +404,7 @@ centre equals the old run's to 0.1 % (for example 181.4 mV at 500 uA pp, range H
 at 500 uA pp, range L, ff_cold, in both). In ``signoff run signoff/okarange_tia.toml`` on 8 cores,
 the spec check fell from 578 to 430 s and the faults check from 208 to 175 s, because the longer
 step also saves CPU time.
+The step test holds the opening at the bench's step against half of it, on the schematic at tt. It
+shows that the eye has converged, not which step was chosen: with the step doubled in a copy of the
+bench, the test still passes, because at 20 ps the opening moves by only 0.03 %. What a doubled step
+would change is the sampling phase of a flat-topped eye, which no row reads.
