@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_h ac_l noise_h eye_l prbs_h prbs_l prbs_h_10u offset_h offset_l power_l headroom \
-           stab_rgc stab_loop startup rgc range_switch supply supply_bond model op_point
+           stab_rgc stab_loop startup rgc range_switch supply supply_bond pd wake_up model op_point
 STIMULI := benches/prbs7_5g.inc benches/prbs7_2g5.inc
 
 # print the results table of a signoff sim log

@@ -7,10 +7,13 @@ Vdd vdd 0 {vdd}
 Iref vdd ibias 50u
 Vrng rng 0 pwl(0 {vdd} 0.5u {vdd} 0.5001u 0 15.5u 0 15.5001u {vdd})
 Rrng rng rng_h 1k
+* power-down pin held low through 1 kohm, so the IP runs
+Vpd pdlevel 0 0
+Rpd pdlevel pd 1k
 Cpd in 0 250f
 Cloadp outp 0 50f
 Cloadn outn 0 50f
-XDUT vdd 0 in rng_h ibias outp outn tia_top
+XDUT vdd 0 in rng_h pd ibias outp outn tia_top
 
 * photocurrent held at the PRBS7 mean of 100 uA pp
 * The pattern itself is left out to keep the run short. The baseline that the

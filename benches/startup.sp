@@ -9,10 +9,13 @@ Iref vdd ibias dc 50u pwl(0 0 1u 50u)
 * range pin follows the supply
 Vrng rng 0 dc {rng*vdd} pwl(0 0 1u {rng*vdd})
 Rrng rng rng_h 1k
+* power-down pin held low through 1 kohm, so the IP runs
+Vpd pdlevel 0 0
+Rpd pdlevel pd 1k
 Cpd in 0 250f
 Cloadp outp 0 50f
 Cloadn outn 0 50f
-XDUT vdd 0 in rng_h ibias outp outn tia_top
+XDUT vdd 0 in rng_h pd ibias outp outn tia_top
 
 .control
 set num_threads=1

@@ -15,11 +15,14 @@ Ipd quiet in dc 50u
 * range pin through 1 kohm
 Vrng rng 0 {rng*vdd}
 Rrng rng rng_h 1k
+* power-down pin held low through 1 kohm, so the IP runs
+Vpd pdlevel 0 0
+Rpd pdlevel pd 1k
 
 Cpd in 0 250f
 Cloadp outp 0 50f
 Cloadn outn 0 50f
-XDUT vdd 0 in rng_h ibias outp outn tia_top
+XDUT vdd 0 in rng_h pd ibias outp outn tia_top
 
 .control
 set num_threads=1

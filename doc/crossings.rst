@@ -24,30 +24,30 @@ need mismatch samples and were not judged here.
 =======================================  ==========  ==========  ==========  ============
 row                                      ff_hot_low  ss_bcs      ff_wcs      limit
 =======================================  ==========  ==========  ==========  ============
-transimpedance, range H                  49.4 dBohm  49.2 dBohm  53.5 dBohm  >= 46 dBohm
-bandwidth, range H                       3.54 GHz    3.24 GHz    3.14 GHz    >= 2.0 GHz
-transimpedance, range L                  43.8 dBohm  43.8 dBohm  47.8 dBohm  >= 40 dBohm
-bandwidth, range L                       5.00 GHz    4.39 GHz    5.25 GHz    >= 3.5 GHz
+transimpedance, range H                  49.3 dBohm  49.1 dBohm  53.4 dBohm  >= 46 dBohm
+bandwidth, range H                       3.51 GHz    3.21 GHz    3.09 GHz    >= 2.0 GHz
+transimpedance, range L                  43.7 dBohm  43.7 dBohm  47.7 dBohm  >= 40 dBohm
+bandwidth, range L                       4.99 GHz    4.35 GHz    5.26 GHz    >= 3.5 GHz
 noise, range H                           1.03 uA     1.05 uA     0.81 uA     <= 1.6 uA
-saturation margin                        54.0 mV     78.4 mV     170.5 mV    >= 50 mV
-booster loop phase margin                78.6 deg    86.9 deg    70.0 deg    >= 45 deg
-offset loop phase margin                 86.7 deg    87.5 deg    70.7 deg    >= 60 deg
-offset loop low corner                   0.12 MHz    0.09 MHz    0.27 MHz    <= 1 MHz
+saturation margin                        58.7 mV     64.0 mV     160.8 mV    >= 50 mV
+booster loop phase margin                80.0 deg    88.4 deg    71.7 deg    >= 45 deg
+offset loop phase margin                 87.4 deg    88.3 deg    73.0 deg    >= 60 deg
+offset loop low corner                   0.11 MHz    0.08 MHz    0.24 MHz    <= 1 MHz
 start-up                                 2.6 us      2.5 us      3.6 us      <= 20 us
-drop across R_B                          393 mV      222 mV      409 mV      >= 100 mV
-supply gain, 100 kHz to 100 MHz          -27.3 dB    -28.6 dB    -22.7 dB    <= -20 dB
-supply gain, 100 MHz to 2 GHz            -21.3 dB    -24.3 dB    -9.5 dB     <= -6 dB
+drop across R_B                          388 mV      220 mV      403 mV      >= 100 mV
+supply gain, 100 kHz to 100 MHz          -27.8 dB    -28.8 dB    -23.1 dB    <= -20 dB
+supply gain, 100 MHz to 2 GHz            -21.5 dB    -24.3 dB    -9.7 dB     <= -6 dB
 =======================================  ==========  ==========  ==========  ============
 
 The saturation margin is taken at 0 and 250 uA of DC photocurrent. The least is M_C at ff_hot_low with
-250 uA, 54.0 mV. Fast devices at 85 C and 1.14 V put the input node, which is VGS of M1, at 0.32 V,
-while M_C sinks the mean photocurrent besides its balance current. The input node sits lower since
-the booster was widened for bandwidth, and the least margin at this crossing fell from 76.7 mV in
-the previous record to 54.0 mV. The
-offset loop's phase margin is lowest at ff_wcs (70.7 degrees), where the fast OTA and correction
-mirror raise the crossing while the wcs rhigh lowers the output low-pass and mirror poles. Supply
-rejection is also least at ff_wcs. The stretch rows for R_in at the band edge are missed at 63 to 91 ohm, except
-range H at ff_wcs (47.6 ohm).
+250 uA, 58.7 mV. Fast devices at 85 C and 1.14 V put the input node, which is VGS of M1, low, while
+M_C sinks the mean photocurrent besides its balance current. At ss_bcs the least is 64.0 mV, on the
+output side of the OTA pair with 250 uA, where M_P, now behind its power-down switch, needs a little
+more source-gate voltage. The offset loop's phase margin is lowest
+at ff_wcs (73.0 degrees), where the fast OTA and correction mirror raise the crossing while the wcs
+rhigh lowers the output low-pass and mirror poles. Supply rejection is also least at ff_wcs. The
+stretch rows for R_in at the band edge are missed at 62 to 90 ohm, except range H at ff_wcs (45.5
+ohm). The drop across R_B counts its power-down switch too.
 
 The tables of the last run, with its command and date, are on the page Crossing corner record, which
 ``make crossings`` writes.

@@ -14,23 +14,28 @@ extracted from its layout and the other blocks are schematics with estimated wir
 Blocks
 ------
 
-=============  ==========================================  ==============================================
-block          ports                                       contents
-=============  ==========================================  ==============================================
-tia_core       vdd vss in ins inr inrs rng_h vbs vbl vo vr  regulated cascode (M5, M1, R_B), input sink
-                                                           M_S, loads R_LH and the switched leg R_LL,
-                                                           and the quarter-scale replica with its
-                                                           I_C0/4 sink
-poststage      vdd vss vo vr vbn rng_h outp outn           filter on vr with its supply return and its
-                                                           bypass after a range change, NMOS pair with
-                                                           rppd loads, tail mirrored from vbn
-offset_loop    vdd vss outp outn vbl in                    output low-pass, 5T OTA, integrator C_I, its
-                                                           start-up switch, M_P, filtered NMOS mirror,
-                                                           correction sink M_C
-bias           vdd vss ibias vbn vbs vbl                   50 uA reference diode, 10 uA vbl branch,
-                                                           rhigh and cap_cmim filter from vbn to the
-                                                           input sinks' gate vbs
-=============  ==========================================  ==============================================
+=============  ===================================================  ===========================================
+block          ports                                                contents
+=============  ===================================================  ===========================================
+tia_core       vdd vss in ins inr inrs rng_h pd vbs vbl vo vr        regulated cascode (M5, M1, R_B), input
+                                                                    sink M_S, loads R_LH and the switched leg
+                                                                    R_LL, the quarter-scale replica with its
+                                                                    I_C0/4 sink, and the power-down switch of
+                                                                    each R_B and pull-down of each g5
+poststage      vdd vss vo vr vbn rng_h pd outp outn                 filter on vr with its supply return and
+                                                                    its bypass after a range change, NMOS
+                                                                    pair with rppd loads, tail mirrored from
+                                                                    vbn with its power-down switch
+offset_loop    vdd vss outp outn vbl vbn pd in                      output low-pass, 5T OTA with a switched
+                                                                    tail, integrator C_I, its start-up switch
+                                                                    and power-down precharge, M_P with its
+                                                                    switch, filtered NMOS mirror, correction
+                                                                    sink M_C
+bias           vdd vss ibias pd vbn vbs vbl                         50 uA reference diode, 10 uA vbl branch
+                                                                    with its power-down switch, rhigh and
+                                                                    cap_cmim filter from vbn to the input
+                                                                    sinks' gate vbs
+=============  ===================================================  ===========================================
 
 Input stage
 -----------
@@ -94,14 +99,15 @@ difference to 5 %. At tt (``make run``):
 ====================  =============  ===========
 quantity              equation       .ac
 ====================  =============  ===========
-R_in at 10 MHz        17.85 ohm      17.62 ohm
-input pole            23.98 GHz      24.53 GHz
+R_in at 10 MHz        18.24 ohm      17.99 ohm
+input pole            23.41 GHz      23.91 GHz
 ====================  =============  ===========
 
-The operating point behind them is g_m5 = 12.5 mS, g_mb5 = 1.25 mS, g_ds5 = 0.67 mS, g_m1 = 6.88 mS,
-R_B = 666 ohm and R_L = 197 ohm, a booster gain of 3.9, C_in = 601 fF and C_g5 = 225 fF. The
-photodiode and the wiring give 290 fF of C_in, and the wiring 28 fF of C_g5. Over the four corners
-of the whole run, R_in and the pole agree within 1.6 % and 2.4 %.
+The operating point behind them is g_m5 = 12.5 mS, g_mb5 = 1.25 mS, g_ds5 = 0.67 mS, g_m1 = 7.14 mS,
+R_B = 621 ohm (R_B with its power-down switch, from the drop and I1) and R_L = 197 ohm, a booster
+gain of 3.8, C_in = 602 fF and C_g5 = 230 fF. The photodiode and the wiring give 290 fF of C_in, and
+the wiring 33 fF of C_g5. Over the four corners of the whole run, R_in and the pole agree within
+1.7 % and 2.2 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
 for R_in at the band edge (60 ohm) is missed for this reason, at 49 to 97 ohm over the four corners
@@ -115,18 +121,18 @@ Bench ``op_point`` (``make run``), tt, 1.2 V, 27 C, no photocurrent:
 ======================  =========  =========
 quantity                range H    range L
 ======================  =========  =========
-in                      0.381 V    0.382 V
-g5                      0.891 V    0.887 V
+in                      0.385 V    0.386 V
+g5                      0.896 V    0.892 V
 vo                      0.978 V    1.084 V
 vr                      0.978 V    1.084 V
-output common mode      1.005 V    0.997 V
-post-stage tail node    0.399 V    0.488 V
-I5 (M5)                 1.126 mA   1.127 mA
-I1 (M1)                 0.463 mA   0.469 mA
-I_S (M_S)               1.024 mA   1.024 mA
+output common mode      1.007 V    1.001 V
+post-stage tail node    0.400 V    0.489 V
+I5 (M5)                 1.127 mA   1.128 mA
+I1 (M1)                 0.490 mA   0.497 mA
+I_S (M_S)               1.026 mA   1.026 mA
 I_C (M_C)               102 uA     102 uA
-post-stage tail         1.47 mA    1.53 mA
-supply current          3.56 mA    3.63 mA
+post-stage tail         1.45 mA    1.51 mA
+supply current          3.58 mA    3.64 mA
 ======================  =========  =========
 
 I_C settles at 102 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
@@ -135,9 +141,10 @@ and the difference is a small systematic part of the output offset.
 
 The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
 on the extracted core, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
-photocurrent with the offset loop settled. The whole run's smallest margin is 84.3 mV, on the output
-side of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B
-is 137 mV at ss_cold and 309 mV at tt.
+photocurrent with the offset loop settled. The whole run's smallest margin is 72.0 mV, on the
+post-stage tail at ss_hot, range H, behind its power-down switch, and next 72.2 mV on the output side
+of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B and
+its switch is 134 mV at ss_cold and 304 mV at tt.
 
 Post-stage
 ----------
@@ -145,7 +152,7 @@ Post-stage
 The pair runs at 0.75 mA a side with gm/Id near 11 and rppd loads of about 270 ohm, a differential
 gain near 2. Its vr input comes through 50 kohm of rhigh and 2.2 pF, a pole near 1.5 MHz, so the
 replica's noise and the filter resistor's own noise stay out of the band. The tail is 30 units of the
-bias diode (1.5 mA) and keeps 97.7 mV of margin at worst (ss_hot, ``headroom``, whole run).
+bias diode (1.5 mA) and keeps 72.0 mV of margin at worst behind its power-down switch (ss_hot, ``headroom``, whole run).
 
 The filter capacitor returns to a node ``vret`` that follows vdd, so that ``vrf`` carries the same
 supply ripple as ``vo`` and the pair rejects it. Three parts shape that return.
@@ -168,20 +175,20 @@ Supply rejection
 Bench ``supply`` puts an AC source on vdd alone, feeds the photocurrent (50 uA) and the reference
 from a quiet supply of their own, and prints the largest gain from vdd to outp - outn over 100 kHz
 to 100 MHz and over 100 MHz to 2 GHz in each range. The project's rows hold them to -20 dB (supply_lf)
-and -6 dB (supply_hf, stretch) at every corner. The whole run gives -23.6 dB at worst (ss_cold, range
-H, near 300 kHz, where the offset loop is crossing over) and -16.6 dB at worst above 100 MHz (tt).
+and -6 dB (supply_hf, stretch) at every corner. The whole run gives -23.8 dB at worst (ss_cold, range
+H, near 250 kHz, where the offset loop is crossing over) and -16.9 dB at worst above 100 MHz (tt).
 
 .. image:: supply_rejection.png
    :width: 600
 
-Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.6 uA
-of photocurrent in range L (ff_cold), against 4.5 uA in range H, because range L has the lower gain.
+Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.5 uA
+of photocurrent in range L (ff_cold), against 4.4 uA in range H, because range L has the lower gain.
 Bench ``supply_bond`` feeds the same ripple through 1 nH and 0.5 ohm, a bond wire with no decoupling.
 The wire resonates with the IP's own capacitance on vdd between 2.5 and 3.7 GHz, and the figure from
-100 MHz to 2 GHz rises to 9.5 uA (``make datasheet`` runs it at the four corners). Decoupling inside
+100 MHz to 2 GHz rises to 9.4 uA (``make datasheet`` runs it at the four corners). Decoupling inside
 the macro is left for the top-level assembly.
 
-The remaining peak near 300 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
+The remaining peak near 250 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
 diode, so the OTA output follows vdd with 0.955 of the ripple and M_P's current moves between the
 loop's crossing and the mirror filter's pole. The design notes give the trials.
 
@@ -198,13 +205,13 @@ The integrator C_I (5.2 pF) returns to vdd, so that M_P's source-gate voltage ho
 moves. It then holds the OTA output at vdd as the supply rises, with M_P off. A PMOS switch joins the
 OTA output to its mirror node, the voltage at which M_P carries its balance current, while M_P's
 mirror diode carries no current. Two inverters open it as soon as the diode conducts, and hold its
-gate at vdd while the loop runs. Bench ``startup`` gives 1.1 to 4.2 us over the four corners and
+gate at vdd while the loop runs. Bench ``startup`` gives 1.1 to 4.3 us over the four corners and
 both ranges (whole run), against 20 us.
 
 Bench ``stab_loop`` opens the loop differentially at the loop inputs of ``tia_chain``. In the whole
-run the crossing lies between 27 kHz (range L, no photocurrent, ss_hot) and 276 kHz (range H, 250 uA,
-ff_cold), with at least 77.2 degrees of phase margin (ss_cold). The closed-loop low corner is at most
-0.24 MHz.
+run the crossing lies between 25 kHz (range L, no photocurrent, ss_hot) and 244 kHz (range H, 250 uA,
+ff_cold), with at least 79.3 degrees of phase margin (ss_cold). The closed-loop low corner is at most
+0.21 MHz.
 
 Booster loops
 -------------
@@ -219,9 +226,58 @@ Noise
 -----
 
 Bench ``noise_h`` integrates the input-referred noise of ``.noise`` from 10 MHz to 2 GHz in range H
-at 50 uA: 0.91 uA rms at tt and 0.94 uA rms at ss_hot, the worst of the whole run.
+at 50 uA: 0.91 uA rms at tt and 0.95 uA rms at ss_hot, the worst of the whole run.
 Both rppd and rhigh show their thermal noise in ``.noise``, so the resistors are counted. The test
 ``tests/test_kit_noise.py`` holds a lone rppd and a lone rhigh to 4kTR within 1 %.
+
+Power-down
+----------
+
+With pd at vdd the IP draws under 2 uA from its vdd pin, keeps sinking the 50 uA reference, holds
+``outp`` and ``outn`` together and still gives the light a path to vss (Design review, D1 to D5).
+Light must keep a path, because with everything off 250 uA charges the input's 574 fF past vdd in
+nanoseconds. So M_S stays biased (the reference keeps running, and with it vbs), a PMOS opens each
+R_B at its vdd end and a small NMOS holds ``g5`` and ``g5r`` at vss. ``in`` then rests near vss (at
+most 65 mV with 500 uA of light, bench ``pd``), M1 and M5 stay off and the light flows through M_S.
+The R_B switches and pull-downs are drawn in the core's matched rows, four main units and the
+replica's one, so the replica still tracks the main stage in operation.
+
+A gate pulled to its rail is not enough where a device keeps its bias, so each path that would draw
+current is cut by a switch in series:
+
+===================  ====================================  ======================================
+path                 switch                                cost in operation
+===================  ====================================  ======================================
+R_B, main, replica   PMOS at the vdd end, 16 um / 0.2 um   about 50 ohm beside R_B, which was
+                     a unit, gate on pd                    shortened for the bandwidth
+post-stage tail      NMOS 80 um / 0.13 um at the tail's    27 to 41 mV of the tail's saturation
+                     drain, gate on the inverted pd        margin at tt
+OTA tail             NMOS 1 um / 0.13 um, inverted pd      a few mV
+M_P                  PMOS 48 um / 0.2 um at its source,    8 mV at 117 uA, up to a fifth of M_P's
+                     gate on pd                            transconductance at the top current
+vbl branch           PMOS 4 um / 0.13 um at the mirror's   9 mV, the same on both sides
+                     shared source, gate on pd
+===================  ====================================  ======================================
+
+The post-stage and the offset loop each invert pd with a minimum inverter of their own; the core and
+the bias take pd directly. M_P's switch sits at its source, where its gate sees the whole supply; at
+the drain, near the mirror diode's 0.5 V, a switch had too little drive (design notes, Power-down).
+
+Leakage is worst with ff devices hot at the high supply, so ``pd`` runs again at 85 C and 1.26 V
+with each corner's process. There the current reaches 1.75 uA (ff, range H, no light; whole run),
+and at the four corners themselves 0.32 uA. Of the 1.7 uA, M5 leaks about 1.1 uA with its gate at
+vss and the supply across it (main and replica), because this kit's NMOS at L = 0.2 um leaks three
+times what it does at 0.13 um. That current is the price of the light's path through M_S. The
+post-stage tail switch leaks 0.26 uA, the precharge sink below draws 0.25 uA, and the PMOS switches
+at L = 0.2 um leak about 0.1 uA together.
+
+The offset loop must not restart from an empty integrator (D5). In power-down M_P carries no
+current, so its mirror diode sits at vss and the start-up switch joins the OTA output to the OTA's
+mirror node, as at start-up. A sink of about 0.25 uA from vbn, on only in power-down, keeps the
+mirror diodes biased, so C_I holds M_P's gate about 80 mV from its balance point, where M_P carries
+a seventh of its balance current. When pd falls, the loop resumes from there: ``wake_up`` takes 0.3 to
+2.9 us without light and 2.2 to 7.1 us with 250 uA, which the loop must take over from M_P's
+starting current (whole run, both ranges, four corners).
 
 Layout
 ------
@@ -240,7 +296,8 @@ at the centre and a dummy at each end, so a linear gradient along the row cancel
 replica. Dummies have every terminal on their rail (vss, or vdd for the PMOS switch). Neighbouring
 units share their guard rings, which tie the substrate or the switch's n-well along every row. From
 the top, the rows are the range switch, R_LL above R_LH (one rppd array of two rows whose joined middle
-pads carry ``vo`` and ``vr``), M5 and M_S, then M1, the I_C0/4 sink and R_B side by side.
+pads carry ``vo`` and ``vr``), M5 and M_S, then M1, the I_C0/4 sink and R_B side by side, and at the
+bottom the power-down rows: the ``g5`` pull-downs below M1 and the R_B switches below R_B.
 
 =============  =================================  ==========================
 group          unit                               main, replica
@@ -249,20 +306,24 @@ M5             20 um / 0.2 um, 2 fingers          4 units, 1 unit
 M1             18 um / 0.2 um, 1 finger           4 units, 1 unit
 M_S            25 um / 0.5 um, 4 fingers          4 units, 1 unit
 range switch   30 um / 0.13 um, 3 fingers (PMOS)  4 units, 1 unit
-R_B            rppd 1 um / 10.1 um                4 in parallel, 1
+R_B            rppd 1 um / 8.6 um                 4 in parallel, 1
 R_LH, R_LL     rppd 1 um / 2.8 um                 4 in parallel each, 1 each
+R_B switch     16 um / 0.2 um, 2 fingers (PMOS)   4 units, 1 unit
+g5 pull-down   1 um / 0.13 um, 1 finger           4 units, 1 unit
 =============  =================================  ==========================
 
 In every M5 unit ``vo`` takes the middle strip, which both fingers share and which faces no guard
 ring, and ``in`` the outer ones. The larger outer junctions and the ring coupling then land on the
 low-impedance input. The ports are labelled on metal in the top cell, and so are the inner nets
-``g5``, ``g5r``, ``nsw`` and ``nswr``, so that benches can probe them on the extracted netlist.
+``g5``, ``g5r``, ``nsw``, ``nswr``, ``rbs`` and ``rbsr``, so that benches can probe them on the
+extracted netlist.
 
-``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 188.5 fF of
+``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 227.4 fF of
 extracted wiring, and the project's row ``headroom_core`` (every saturated unit of the core with the
-post-stage and bias as its load and a bench current for the correction) at 162.8 mV or more at tt,
-ss_cold and ff_cold. The core measures 32.1 um by 66.4 um, 2135 um^2. The planted fault
-``replica_open`` leaves the drain of the M5 replica unit unconnected and is caught by LVS.
+post-stage and bias as its load and a bench current for the correction) at 163.2 mV or more at tt,
+ss_cold and ff_cold. The core measures 34.6 um by 70.1 um, 2421 um^2, of which the power-down rows
+added 286 um^2 (it was 2135 um^2). The planted fault ``replica_open`` leaves the drain of the M5
+replica unit unconnected and is caught by LVS.
 
 Only capacitance is extracted. The wiring capacitance on the main nodes (``signoff extract
 signoff/tia_core.toml tia_core``) is:
@@ -271,27 +332,28 @@ signoff/tia_core.toml tia_core``) is:
 net      wiring     largest parts
 =======  =========  =========================================
 in       33.6 fF    17.4 fF to vss, 9.0 fF to vo
-g5       31.6 fF    24.6 fF to vss, 2.8 fF to in
+g5       36.7 fF    27.3 fF to vss, 2.8 fF to in, 2.0 fF to pd
 vo       14.7 fF    9.0 fF to in, 2.1 fF to vss
 vr       4.3 fF     2.3 fF to inr
 =======  =========  =========================================
 
 The 9.0 fF from ``in`` to ``vo`` lies between the strips inside M5. Most of what is on ``g5`` is
 inside the generated cells: each booster unit's drain strip faces its guard ring, and the booster
-units grew from 12 to 18 um when the core was redrawn for bandwidth.
+units grew from 12 to 18 um when the core was redrawn for bandwidth. The pull-downs and the track
+that reaches them below the booster row added 5.1 fF to ``g5``.
 
 Bandwidth at ss_hot, the worst corner for both ranges, with the schematic core (``signoff sim
-signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic``, no wire loads inside the core) and
-with the extracted core (whole run):
+signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic --samples 0``, no wire loads inside
+the core) and with the extracted core (whole run):
 
 =======  =========  =========  =========
 range    schematic  extracted  limit
 =======  =========  =========  =========
-H        3.37 GHz   2.81 GHz   2.0 GHz
-L        4.66 GHz   4.01 GHz   3.5 GHz
+H        3.35 GHz   2.78 GHz   2.0 GHz
+L        4.62 GHz   3.95 GHz   3.5 GHz
 =======  =========  =========  =========
 
-Range L keeps 14.6 % of margin over the specification's limit with the drawn core, and 4.2 % over the
-project's own 3.85 GHz, which leaves room for the post-stage's drawn load. ``g5`` costs the most
-bandwidth for each fF, and the design notes list what was tried to cut it and how the input stage
-was resized for margin.
+Range L keeps 12.8 % of margin over the specification's limit with the drawn core, and 2.5 % over the
+project's own 3.85 GHz. The power-down switches took it from 4.01 GHz (design notes, Power-down),
+which leaves less room for the post-stage's drawn load. ``g5`` costs the most bandwidth for each fF,
+and the design notes list what was tried to cut it and how the input stage was resized for margin.

@@ -85,8 +85,8 @@ Hazards noted
 -------------
 
 - The OTA input pair has a narrow common-mode window at 1.14 V. The post-stage output sits near
-  0.93 V at the slow corners, and the OTA's output side keeps 84.3 mV of margin at ss_cold with 250 uA
-  of photocurrent (whole run of this revision). A post-stage change that raises its output common
+  0.93 V at the slow corners, and the OTA's output side keeps 72.2 mV of margin at ss_cold with 250 uA
+  of photocurrent (whole run of this revision; 84.3 mV before M_P had its power-down switch). A post-stage change that raises its output common
   mode must be checked against it.
 - In the block's own harness, with the first sizing of the OTA, the offset loop's DC gain in range H
   fell to 24 at ss_cold and 17 at ss_hot with 250 uA of photocurrent, under the 30 that the offset
@@ -408,3 +408,55 @@ The step test holds the opening at the bench's step against half of it, on the s
 shows that the eye has converged, not which step was chosen: with the step doubled in a copy of the
 bench, the test still passes, because at 20 ps the opening moves by only 0.03 %. What a doubled step
 would change is the sampling phase of a flat-topped eye, which no row reads.
+
+Power-down
+----------
+
+The plan budgeted the 2 uA of power-down current at ff, 85 C and 1.26 V for M_P, the post-stage
+tail and the R_B switches. The first cut (R_B switches 10 um of L = 0.13 um a unit, a drain switch
+for M_P, a precharge sink of 0.5 um by 5 um) drew 2.50 uA there in range H with no light, in an
+``.op`` of the schematic with every transistor's current printed (not a bench of the project). Two
+items the plan had not counted led: M5 with its gate held at vss and vdd across it leaks 0.86 uA
+(main) and 0.22 uA (replica), because at L = 0.2 um this kit's NMOS leaks three times what it does
+at 0.13 um (0.108 against 0.036 uA per 10 um, ff, 85 C, 1.26 V), and the precharge sink drew 0.88
+uA, not 0.5, because the long gate has the lower threshold. M5's leakage is the price of keeping the
+light's path through M_S; the other paths were cut back:
+
+- the R_B switches and M_P's switch use L = 0.2 um, where this kit's PMOS leaks a quarter of what it
+  does at 0.13 um (0.0072 against 0.031 uA per 10 um) for 1.5 times the width;
+- the precharge sink is 0.5 um by 20 um, about 0.25 uA.
+
+The same ``.op`` then gave 1.70 uA, and 1.74 uA once M_P's switch had moved to its source (below).
+In the whole run the row pd_current_hot reads 1.75 uA with the ff process at 85 C and 1.26 V
+(extracted core).
+
+M_P's switch was first placed at its drain, which sits near the mirror diode's 0.5 V. A PMOS there,
+gate at vss, has little drive: 20 um by 0.2 um dropped 186 mV at the 117 uA of 250 uA photocurrent
+(tt), and 80 um still 93 mV. An NMOS of 20 um by 0.13 um, gate on the inverted pd, dropped 14 mV at
+tt but 180 mV at ss_cold, where its gate drive is least. The switch now sits at M_P's source, where
+its gate sees the whole supply: 48 um by 0.2 um drops 8 mV at tt and ss_cold, which lowers M_P's
+transconductance by at most a fifth at the top of the correction range. C_I stays on M_P's gate, so
+the precharge holds. M_P then needs a little more source-gate voltage, which the OTA's output side
+pays: its least saturation margin fell from 84.3 to 72.2 mV (ss_cold, range H, 250 uA, whole run).
+
+The R_B switch adds about 50 ohm to R_B's 670 ohm. With R_B unchanged, range L at ss_hot fell from
+4.66 to 4.58 GHz on the schematic. R_B was shortened from 10.1 to 9.3 um, so that resistor and
+switch together keep the old value, which gave 4.64 GHz, and the g5 pull-downs of 1 um a unit took
+it to 4.62 GHz (pull-downs of 2 um a unit gave 4.60 GHz; 1 um is enough to hold g5 against the
+switch's leakage). With the redrawn core extracted, range L at ss_hot read 3.95 GHz, against 4.01
+GHz before and the margin row's 3.85 GHz: the pull-down track below the booster row adds 5.1 fF to
+``g5``. Shortening R_B further raises the booster's current and the pole on ``g5``: 9.0 um gave 3.97
+GHz and 8.6 um 3.99 GHz (extracted, ``signoff sim ... ac_l --samples 0``), with the drop across R_B
+at 134.2 mV at ss_cold (limit 100 mV), the booster loop's phase margin at 73.3 degrees or more and
+the peaking unchanged within 0.05 dB. R_B is now 8.6 um; with its switch it is about 620 ohm and
+the booster gain 3.8 at tt (``rgc``).
+
+The post-stage tail switch (80 um by 0.13 um, on the inverted pd) drops 27 mV (range H) to 41 mV
+(range L) at tt and takes the tail's least saturation margin from 97.7 to 72.0 mV at ss_hot (whole run). A wider
+switch would leak more in power-down: 80 um leaks 0.26 uA at ff, 85 C and 1.26 V.
+
+The redrawn core first failed DRC where the pull-down units are short. With 1 um fingers, the
+generator's unused top gate straps were under the minimum metal1 area (M1.d), the g5r via sat at the
+end of its drain strip (V1.c1), and the narrow g5 tracks ended too close to their vias (M2.c1,
+V2.c1). The script now grows the top straps, puts both drain tracks inside the strip's metal1 and
+lengthens the tracks past their end vias.

@@ -26,28 +26,29 @@ unless another run is named.
      - high
      - Gate lengths chosen from gm/Id sweeps at the planned VGS, VSB and VDS (L = 0.2 um for both).
        The pole derivation carries every device charge, overlaps included.
-     - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 2.4 % at every corner), and
-       ac_l at every corner (4.01 GHz worst, ss_hot).
+     - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 2.2 % at every corner), and
+       ac_l at every corner (3.99 GHz worst, ss_hot).
    * - R2
      - At ss_cold and 1.14 V the drop across R_B collapses and the booster gain with it.
      - high
      - Budget 1.14 V - VGS1 - VGS5 >= 0.10 V at ss_cold with VGS from ``.op``. M5 moved to L = 0.2
-       um, which lowers VGS5, and R_B is now about 670 ohm with a 72 um booster.
-     - ``headroom`` prints the drop, held by row rb_drop (137 mV at ss_cold). ac_l at ss_cold meets
+       um, which lowers VGS5, and R_B with its power-down switch is now about 620 ohm with a 72 um
+       booster.
+     - ``headroom`` prints the drop, held by row rb_drop (134 mV at ss_cold). ac_l at ss_cold meets
        its row. The crossing runs (``make crossings``, see Crossing corners) meet every row, with a
-       drop of at least 222 mV.
+       drop of at least 220 mV.
    * - R3
      - A post-stage pair at gm/Id 6.7 left the tail below VDS,sat + 50 mV at ss_cold.
      - high
      - Pair at gm/Id near 11 with a 1.5 mA tail.
-     - ``headroom`` lists the pair and the tail at every corner (tail margin 97.7 mV at worst,
-       ss_hot).
+     - ``headroom`` lists the pair and the tail at every corner (tail margin 72.0 mV at worst,
+       ss_hot, behind its power-down switch).
    * - R4
      - The bias diode's noise, mirrored 16 times, and the vr filter's rhigh added up to 1.3 uA rms.
      - high
      - An rhigh and 3.75 pF cap_cmim low-pass near 0.8 MHz feeds both input sinks (in ``bias`` since
        the core was drawn), and the vr filter has 2.2 pF.
-     - noise_h at every corner (0.94 uA rms worst, ss_hot). The datasheet plots the input-referred
+     - noise_h at every corner (0.95 uA rms worst, ss_hot). The datasheet plots the input-referred
        density of both ranges at every corner, from the model bench's .noise.
    * - R5
      - A plain OTA driving M_C could not hold 20 to 480 uA at both ss_cold and ff_cold, and left a
@@ -56,7 +57,7 @@ unless another run is named.
      - The OTA drives M_P, matched to its mirror load and mirrored into the input. The replica's
        I_C0/4 sink comes from the same vbl reference.
      - prbs_h and prbs_l at 10 uA pp at every corner (no errors without mismatch), offset_h and
-       offset_l (9.5 mV worst at mean and 3 sigma), and ``headroom`` lists every OTA device.
+       offset_l (10.5 mV worst at mean and 3 sigma), and ``headroom`` lists every OTA device.
    * - R6
      - On an extracted core, device names change and the booster loops are internal, so headroom and
        loop benches would break after layout.
@@ -70,13 +71,13 @@ unless another run is named.
      - rhigh rises 39 % at ss_cold, which cut the offset loop's phase margin to about 53 degrees.
      - medium
      - Output low-pass and mirror poles kept about ten times above the crossing.
-     - stab_loop at every corner (77.2 degrees worst, ss_cold; crossing at most 276 kHz).
+     - stab_loop at every corner (79.3 degrees worst, ss_cold; crossing at most 244 kHz).
    * - R8
      - prbs_h had no DC start, so the loop began 250 uA off and errors counted its settling.
      - medium
      - Every PRBS source starts at the pattern mean for a 2 ns lead-in, and eyes and errors are taken
        over the last of two whole patterns.
-     - prbs_h, prbs_l and eye_l (no errors, eye at least 96.9 %).
+     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.1 %).
    * - R9
      - Changing rng_h while running corrupts the output until the loop recovers, and no bench saw it.
      - low
@@ -92,12 +93,12 @@ unless another run is named.
      - At 10 uA pp in range H the signal is about +/-1.9 mV, while the allowed offset is 15 mV. A
        slicer at zero then reads most bits the same, yet prbs_h runs without mismatch and passes.
      - high
-     - The case holds: 14 of 30 mismatch samples at tt give up to 64 errors. The pin table states
+     - The case holds: 13 of 30 mismatch samples at tt give up to 64 errors. The pin table states
        that the next stage must remove up to 15 mV of offset before it slices. The model gives the
        10 uA sensitivity with and without the 3-sigma offset.
      - Stretch row function_10u_mismatch (bench prbs_h_10u, 30 samples at tt), listed as missed.
-       The model bench at every corner: at tt, Q = 7 needs 21.0 uA pp in range H with no offset and
-       63.5 uA pp with the 3-sigma offset of -7.8 mV.
+       The model bench at every corner: at tt, Q = 7 needs 20.8 uA pp in range H with no offset and
+       69.0 uA pp with the 3-sigma offset of +8.7 mV.
    * - S2
      - The binding rows hold with the core extracted, but every bench loads the schematic with
        estimated wire loads, so layout capacitance could take range L below 3.5 GHz unseen.
@@ -105,14 +106,14 @@ unless another run is named.
      - tia_core is drawn, and every binding bench runs at all its corners with the extracted core in
        place of the schematic and its internal wire estimates.
      - Every binding row of the whole run is met with the extracted core. Range L at ss_hot falls
-       from 4.66 GHz (schematic) to 4.01 GHz with the present sizes.
+       from 4.67 GHz (schematic) to 3.99 GHz with the present sizes.
    * - B1
      - The design notes gave the noise at tt as 0.76 uA rms, while the tt run printed 0.850 uA (0.760
        was ss_cold).
      - low
      - Every figure of a document is taken from the table of a named run, and the run is named
        beside it.
-     - noise_h: 0.91 uA rms at tt and 0.94 uA rms at ss_hot in the design notes.
+     - noise_h: 0.91 uA rms at tt and 0.95 uA rms at ss_hot in the design notes.
    * - B2
      - Headroom was printed at zero photocurrent only. At 250 uA of mean photocurrent the loop sinks
        about 370 uA, and no run showed the margins there.
@@ -120,7 +121,8 @@ unless another run is named.
      - ``headroom`` runs at 0 and 250 uA of DC photocurrent with the loop settled, in both ranges. It
        found the OTA's output side at 39.8 mV at ss_cold, and the OTA was resized (see the design
        notes).
-     - headroom at every corner: 84.3 mV worst (OTA output side, ss_cold, 250 uA).
+     - headroom at every corner: 72.0 mV worst (post-stage tail behind its power-down switch,
+       ss_hot), and 72.2 mV on the OTA output side (ss_cold, 250 uA).
    * - B3
      - Range L was never run at 10 or 500 uA pp, so an overload or a lost bit at 5 Gb/s in range L
        would pass every row.
@@ -132,14 +134,14 @@ unless another run is named.
      - ``startup`` ramped the supply in range H only, with rng_h held at the final vdd.
      - low
      - Start-up in both ranges, with rng_h following the supply ramp.
-     - startup at every corner: 4.2 us worst (ss_cold), judged against the operating point since
+     - startup at every corner: 4.3 us worst (ss_hot), judged against the operating point since
        P1's change (see the design notes, Start-up measured against an unsettled value).
    * - B5
      - The offset loop's low-frequency bump reached 1.01 dB in range H at ss_cold, while the stretch
        row judges peaking at tt across mismatch only.
      - low
      - Stretch row, printed.
-     - peaking_h reads 0.85 dB across mismatch at tt. The bump at the other corners is not judged by
+     - peaking_h reads 0.76 dB across mismatch at tt. The bump at the other corners is not judged by
        any row.
    * - B6
      - ``benches/fixture_open.inc`` repeated the joins and wire loads of tia_top, so the stability
@@ -166,7 +168,7 @@ unless another run is named.
        specification's limits. The fault ``poststage_load_half`` writes both post-stage loads at
        half their length, in a block that the model simulates from its schematic.
      - The fault's entry in ``signoff/okarange_tia.toml``, caught by model_gain_h at ff_cold
-       (45.81 dBohm against 46, clean 50.52 dBohm) in the whole run's faults check. The catch is
+       (45.74 dBohm against 46, clean 50.45 dBohm) in the whole run's faults check. The catch is
        narrow, because the fault costs about 4.8 dB (see P3).
    * - L2
      - ``rgc`` and ``op_point`` read small-signal values by device name, which extraction renumbers
@@ -174,7 +176,7 @@ unless another run is named.
      - high
      - Both are command benches that find units by terminal nets, sum them, and take the capacitors
        on ``in`` and ``g5`` from the netlists.
-     - rgc on the extracted core at every corner (rin_equation 1.6 %, input_pole_equation 2.4 %
+     - rgc on the extracted core at every corner (rin_equation 1.7 %, input_pole_equation 2.2 %
        worst), and its unit tests.
    * - L3
      - A configuration of kind analog with no locked limits was expected to fail the lock check.
@@ -192,7 +194,7 @@ unless another run is named.
        offset and with the 3-sigma offset.
      - The model bench at every corner. Its mean and sigma equal those of the offset rows' 30
        samples at every corner (datasheet, Output offset), because it draws the same mismatch. At
-       tt the input for Q = 7 is 21.0 uA pp in range H with no offset and 63.5 uA pp with -7.8 mV.
+       tt the input for Q = 7 is 20.8 uA pp in range H with no offset and 69.0 uA pp with +8.7 mV.
    * - L5
      - A first-order loop cut cannot show the loop's low-frequency bump, and points far above the
        band edge bend a whole-sweep fit near it.
@@ -200,7 +202,7 @@ unless another run is named.
      - Z0 is the magnitude at 100 MHz. The loop's high-pass is fitted below 10 MHz as a second-order
        section, whose numerator has two real zeros because the loop's DC gain is finite. The poles
        and zero are fitted from 10 MHz to 1.5 times the -3 dB frequency.
-     - model_bw_l at every corner (3.9 % worst, ff_cold). The high-pass fit leaves 0.02 dB rms below
+     - model_bw_l at every corner (3.8 % worst, ff_cold). The high-pass fit leaves 0.02 dB rms below
        10 MHz at tt. pytest cases fit a high-pass with a 0.7 dB bump and a two-pole response with a
        zero, with known answers.
    * - P1
@@ -213,26 +215,26 @@ unless another run is named.
        switched capacitance, which copies the supply pole of ``vo``. 1.5 % of the filter returns to
        vss, and 3 % more in range H through a capacitor to the inverted range pin. C_I returns to
        vdd, with a start-up switch (design notes, Start-up with C_I returned to vdd).
-     - Project rows supply_lf (-20 dB, bench ``supply``): -23.6 dB worst (ss_cold, range H), and
-       supply_hf (-6 dB, stretch): -16.6 dB worst (tt). startup: 4.2 us worst. The fault
-       ``vr_filter_to_vss`` reads +6.3 dB and is caught by supply_lf.
+     - Project rows supply_lf (-20 dB, bench ``supply``): -23.8 dB worst (ss_cold, range H), and
+       supply_hf (-6 dB, stretch): -16.9 dB worst (tt). startup: 4.3 us worst. The fault
+       ``vr_filter_to_vss`` reads +6.2 dB and is caught by supply_lf.
    * - P2
      - Range L had 2.7 % of bandwidth margin at ss_hot on the extracted core (3.60 GHz), with the
        post-stage still to be drawn on the node it loads.
      - high
-     - M5 80 um, M1 72 um, R_B about 670 ohm and M_S 100 um, chosen from runs at ss_hot (design
-       notes), and the core redrawn. Three attempts at the R_in stretch rows are recorded.
-     - Project rows at every corner: bw_l_margin 4.01 GHz (>= 3.85), bw_h_margin 2.81 GHz (>= 2.2),
-       zt_h_margin 50.5 dBohm (>= 49), zt_l_margin 44.9 dBohm (>= 43), noise_h_margin 0.94 uA
-       (<= 1.2), power_l_margin 5.06 mW (<= 6, ff_cold). rin_edge_h and rin_edge_l stay missed at
-       79.2 and 96.7 ohm (ss_hot) and are listed in ``signoff/pending``.
+     - M5 80 um, M1 72 um, R_B about 670 ohm (620 ohm with its power-down switch since) and M_S 100
+       um, chosen from runs at ss_hot (design notes), and the core redrawn. Three attempts at the R_in stretch rows are recorded.
+     - Project rows at every corner: bw_l_margin 3.99 GHz (>= 3.85), bw_h_margin 2.79 GHz (>= 2.2),
+       zt_h_margin 50.5 dBohm (>= 49), zt_l_margin 44.8 dBohm (>= 43), noise_h_margin 0.95 uA
+       (<= 1.2), power_l_margin 5.10 mW (<= 6, ff_cold). rin_edge_h and rin_edge_l stay missed at
+       77.8 and 94.7 ohm (ss_hot) and are listed in ``signoff/pending``.
    * - P3
      - The model-moving fault ``poststage_load_half`` was caught by 0.1 dB at one corner, so any
        gain won elsewhere could let it escape.
      - medium
      - The fault is kept. ``poststage_pair_narrow`` writes the post-stage pair at 4.8 um for 48 um.
      - Faults check of the whole run: ``poststage_pair_narrow`` is caught by model_gain_h at every
-       corner, 41.6 to 42.7 dBohm against 46. ``poststage_load_half`` is still caught, at 45.81
+       corner, 41.5 to 42.6 dBohm against 46. ``poststage_load_half`` is still caught, at 45.74
        dBohm at ff_cold.
    * - P4
      - A range change kicked the offset loop: the output needed 2.3 to 2.5 us at ss_cold to come
@@ -242,7 +244,8 @@ unless another run is named.
        switches in series while a delayed copy of rng_h differs from rng_h, and keeps the filter in
        steady state.
      - range_settle (stretch, 1 us): 14 to 29 ns at tt and ss_cold. noise_h is the same with and
-       without the bypass (0.818 uA rms at ss_cold and 0.908 uA at tt).
+       without the bypass (0.818 uA rms at ss_cold and 0.908 uA at tt when it was added; 0.820 and
+       0.910 uA rms in the whole run of this revision).
    * - P5
      - The datasheet gave only the drawn core's area, while the capacitors of the other blocks are
        about ten times larger.
@@ -267,16 +270,21 @@ unless another run is named.
      - With pd high, M_S and M_C off and R_B open, light has no path to vss and charges ``in``
        past vdd.
      - high
-     - M_S stays biased in power-down, g5 and g5r are held at vss, and R_B opens at its vdd end.
-     - Not built yet. The power-down mode is listed in ``signoff/pending``, and its row pd_input
-       will cover the case.
+     - M_S stays biased in power-down, g5 and g5r are held at vss by NMOS pull-downs, and R_B
+       opens at its vdd end with a PMOS switch, main and replica matched in the drawn rows.
+     - pd_input at every corner: ``in`` stays at 65 mV or below with DC light from 0 to
+       500 uA, both ranges. The fault ``rb_switch_left_out`` (R_B joined straight to vdd in the
+       layout script and the schematic, rebuilt with ``make layout``) is caught by pd_current with
+       1.35 to 2.12 mA.
    * - D2
      - pd_current as first planned counted the photocurrent and the reference with the IP's own
        current.
      - high
      - The power-down benches measure the IP's own vdd pin through a zero-volt source and feed the
        light and the reference apart.
-     - Not built yet. The bench ``supply`` already feeds both from a quiet supply of their own.
+     - Benches ``pd`` and ``wake_up`` feed the light and the reference from a supply node of their
+       own; pd_current reads 0.32 uA at most at the four corners with 250 uA of light, so the
+       row judges the IP's own current.
    * - D3
      - The first supply trial missed -20 dB (-18 dB at ss_cold, range H), because the supply path
        of ``vo`` carries the ripple of R_B and the current that charges C_in, which the filtered
@@ -284,21 +292,26 @@ unless another run is named.
      - high
      - The reference's return copies the supply gain of ``vo`` below 10 MHz and its pole above 100
        MHz (P1). supply_lf gates, and its fault was added once the clean design met it.
-     - supply_lf at every corner (-23.6 dB worst), ``vr_filter_to_vss`` caught with +6.3 dB.
+     - supply_lf at every corner (-23.8 dB worst), ``vr_filter_to_vss`` caught with +6.2 dB.
    * - D4
      - No corner runs power-down leakage where it is worst: ff devices hot at 1.26 V.
      - medium
-     - pd_current and pd_outputs also run at 85 C and 1.26 V at every corner.
-     - Not built yet (power-down mode, ``signoff/pending``).
+     - pd_current and pd_outputs also run at 85 C and 1.26 V at every corner, as rows of their own
+       (pd_current_hot, pd_outputs_hot), because a row with ``at`` runs only at its conditions.
+     - pd_current_hot: 1.75 uA at worst (ff process, range H, no light), against 2 uA. M5 with its
+       gate at vss leaks about 1.1 uA of it, which the plan had not counted (design notes,
+       Power-down). pd_outputs_hot: 0.0001 mV at most.
    * - D5
      - Wake-up would restart the integrator from I_C = 0, where start-up was slow.
      - medium
-     - Define the integrator's voltage at release. For start-up this is done: a switch joins the
-       OTA output to its mirror node while M_P carries no current. The precharge in power-down
-       waits for the power-down mode.
-     - startup at every corner (4.2 us worst). wake_up is not built yet (``signoff/pending``).
+     - Define the integrator's voltage at release. For start-up a switch joins the OTA output to
+       its mirror node while M_P carries no current. In power-down the same switch is on, and a
+       sink of about 0.25 uA from vbn keeps the mirror diodes biased, so C_I holds M_P's gate near
+       its balance point; M_P is cut at its source, not at its gate.
+     - wake_up at every corner, both ranges, 0 and 250 uA: 7.1 us (ss_hot, range L, 250 uA) at worst, and 0.83 us at
+       ss_cold, range L, no light. startup at every corner: 4.3 us (ss_hot) at worst.
    * - F1
-     - Above 100 MHz the supply still reaches the output (-16.6 dB at worst from 1 to 2 GHz), and
+     - Above 100 MHz the supply still reaches the output (-16.9 dB at worst from 1 to 2 GHz), and
        referred to the input, 10 mV of ripple there equals several microamperes of photocurrent in
        range L. The bench drives vdd from an ideal source, so no user could see what a package adds.
      - medium
@@ -306,8 +319,8 @@ unless another run is named.
        ranges, four corners, from the supply bench and the AC benches of the same run. A bench
        ``supply_bond`` feeds the ripple through 1 nH and 0.5 ohm and prints the same two bands; it
        is a figure, not a row. Decoupling inside the macro waits for the macro.
-     - Datasheet, Supply rejection: up to 7.59 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
-       ideal source and 9.47 uA through the bond wire, which resonates with the IP's own
+     - Datasheet, Supply rejection: up to 7.48 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
+       ideal source and 9.42 uA through the bond wire, which resonates with the IP's own
        capacitance between 2.5 and 3.7 GHz (``supply_bond`` at the four corners, run by ``make
        datasheet``).
    * - F2
@@ -323,7 +336,7 @@ unless another run is named.
      - low
      - ``range_switch`` prints the time to 1 mV (settle_1mv_ns) beside the time to 15 mV. The
        README's pin table and the datasheet give both.
-     - range_switch in the whole run: 15 mV in 14 to 29 ns, 1 mV in 35 to 1247 ns (1247 ns at
+     - range_switch in the whole run: 15 mV in 14 to 29 ns, 1 mV in 34 to 1282 ns (1282 ns at
        ss_cold, range L to H).
    * - F4
      - The schematic capacitors add up to about 20,800 um^2 of cap_cmim, ten times the drawn core.

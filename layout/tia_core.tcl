@@ -186,10 +186,14 @@ cellname delete (UNNAMED)
 box 0 0 0 0
 
 # Place the rows
-# From the top: switch, loads, M5, sink, then booster, M_C0R and R_B side by side.
+# From the top: switch, loads, M5, sink, then booster, M_C0R and R_B side by side, and at the
+# bottom the power-down rows: the g5 pull-downs below the booster and the R_B switches below R_B.
 mos_row m1 sg13_lv_nmos 18 0.2 1 -15.89 -19.18
 mos_row mc sg13_lv_nmos 2 2 3 -4.08 -3.18 1
-res_row rb 10.1 1 4.89 -12.08
+res_row rb 8.6 1 4.89 -10.58
+mos_row pg sg13_lv_nmos 1 0.13 1 -15.89 -22.54
+# the replica switch sits under the replica column of R_B
+mos_row pb sg13_lv_pmos 8 0.2 2 2.76 -22.54
 mos_row ms sg13_lv_nmos 6.25 0.5 4 -15.89 2.0
 mos_row m5 sg13_lv_nmos 10 0.2 2 -7.63 10.83
 res_row rl 2.8 2 -5.5 24.66
@@ -199,7 +203,7 @@ mos_row sw sg13_lv_pmos 10 0.13 3 -8.925 35.42
 set spine [unit_x ms 7]
 
 # Tie the dummies
-foreach name {m1 ms m5 sw} {
+foreach name {m1 ms m5 sw pg pb} {
     tie_dummy $name 0
     tie_dummy $name 6
 }
@@ -282,10 +286,48 @@ foreach i $mains {
     via via2 [col_x rb $i] $rb_top
 }
 hwire m3 $rb_top 6.5 [col_x rb 5]
+
+# Wire the R_B switches
+# Sources and the well take the vdd track; the drains of the main units join R_B's main columns.
+set pb_vdd_y [expr {[row_get pb y0] + 1.5}]
+set rbsr_y [expr {[row_get pb y0] + 6.6}]
+set rbs_y [expr {[row_get pb y0] + 7.5}]
+set pd_y [strap_y pb bottom]
+wire_units pb bottom 1 $pb_vdd_y [unit_x pb 7] $rbs_y $rbsr_y
 foreach i $live {
-    via via2 [col_x rb $i] $rb_bottom
+    set x [col_x rb $i]
+    set y [expr {$i == $replica ? $rbsr_y : $rbs_y}]
+    via via2 $x $rb_bottom
+    vwire m3 $x $rb_bottom $y
+    via via2 $x $y
 }
-hwire m3 $rb_bottom [col_x rb 1] $spine
+hwire m2 $rbs_y [strip_x pb 5 2] [col_x rb 5]
+
+# Wire the g5 pull-downs
+# Each unit's drain strip takes the g5 or g5r track, and its source strip a rib to the ring.
+# The strips are short, so the tracks are narrow and the pd line below them too.
+set g5pd_y [expr {[row_get pg y0] + 0.81}]
+set g5rpd_y [expr {[row_get pg y0] + 1.37}]
+foreach i $live {
+    gate_via pg $i bottom
+    if {$i == $replica} {
+        via via1 [strip_x pg $i 0] $g5rpd_y
+    } else {
+        via via1 [strip_x pg $i 0] $g5pd_y
+    }
+    set middle [expr {[row_get pg y0] + [row_get pg height] / 2.0}]
+    rect m1 [strip_x pg $i 1] [expr {$middle - 0.25}] [unit_x pg [expr {$i + 1}]] [expr {$middle + 0.25}]
+}
+hwire m2 $g5pd_y [expr {[strip_x pg 1 0] - 0.05}] -6.45 0.24
+hwire m2 $g5rpd_y -11.25 [expr {[strip_x pg $replica 0] + 0.05}] 0.24
+# The unused top gate straps are grown to the minimum metal1 area.
+set top_y [strap_y pg top]
+foreach i {0 1 2 3 4 5 6} {
+    rect m1 [strip_x pg $i 0] [expr {$top_y - 0.105}] [strip_x pg $i 1] [expr {$top_y + 0.105}]
+}
+
+# Join the pd gates of both rows
+hwire m2 $pd_y [strip_x pg 1 0] [strip_x pb 5 2] 0.22
 
 # Wire the loads
 # R_LH is the lower row and R_LL the upper one; their joined middle pads carry vo and vr.
@@ -326,6 +368,8 @@ via via2 -6.5 $g5_y
 via via2 -6.5 $m1_g5_y
 vwire m3 6.5 $g5_y $rb_top
 via via2 6.5 $g5_y
+vwire m3 -6.5 $m1_g5_y $g5pd_y
+via via2 -6.5 $g5pd_y
 
 # Join inr down the middle
 vwire m3 0 $inr_y $mc_inr_y
@@ -342,6 +386,8 @@ vwire m4 -11.2 $m1_g5r_y $g5r_y
 vwire m2 [col_x rb $replica] $rb_top $g5r_y
 stack24 [col_x rb $replica] $g5r_y
 hwire m4 $g5r_y -11.2 [col_x rb $replica]
+stack24 -11.2 $g5rpd_y
+vwire m4 -11.2 $m1_g5r_y $g5rpd_y
 
 # Join vo to the loads
 foreach x {-2.2 2.2} {
@@ -363,8 +409,9 @@ foreach x {-2.2 2.2} {
 vwire m2 0 $rl_top $nswr_y
 
 # Draw the vdd spine
-vwire m3 $spine $rb_bottom $sw_vdd_y
+vwire m3 $spine $pb_vdd_y $sw_vdd_y
 via via2 $spine $sw_vdd_y
+via via2 $spine $pb_vdd_y
 
 # Bridge the vss rings
 foreach x {-4.5 4.5} {
@@ -376,6 +423,9 @@ foreach x {-5.0 5.0} {
 foreach x {-14.0 -2.0 2.0 14.0} {
     rect m1 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [row_get ms y0]
 }
+foreach x {-14.0 -8.0} {
+    rect m1 [expr {$x - 0.25}] [expr {[row_get pg y0] + [row_get pg height]}] [expr {$x + 0.25}] [row_get m1 y0]
+}
 
 # Label the ports in the schematic's order
 label_on vdd m3 $spine 20.0 1
@@ -385,6 +435,7 @@ label_on ins m2 [strip_x m1 2 0] $ins_y 1
 label_on inr m3 0 6.0 1
 label_on inrs m2 [strip_x m1 $replica 0] $inrs_y 1
 label_on rng_h m2 [strip_x sw 2 0] $rng_y 1
+label_on pd m2 -2.0 $pd_y 1
 label_on vbs m2 [strip_x ms 2 0] $vbs_y 1
 label_on vbl m2 [strip_x mc 0 1] $vbl_y 1
 label_on vo m2 [strip_x m5 2 0] $vo_y 1
@@ -395,6 +446,8 @@ label_on g5 m2 -3.0 $g5_y
 label_on g5r m4 -5.0 $g5r_y
 label_on nsw m3 -1.0 $rl_top
 label_on nswr m2 0 34.0
+label_on rbs m2 [strip_x pb 2 0] $rbs_y
+label_on rbsr m2 [strip_x pb $replica 0] $rbsr_y
 
 # Write the cell
 select top cell

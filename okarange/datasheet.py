@@ -17,6 +17,8 @@ from okarange.record import RecordError, number
 from okarange.supply import RIPPLE_V, band_peak, input_referred_a
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+# the condition of the power-down rows' second run, as signoff writes it beside the corner
+HOT_SUPPLY = "temp=85 vdd=1.26"
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADROOM_LINE = re.compile(r"^# range (\w), (\d+) uA, (\S+) (.+?) \(([^)]*)\): VDS ([-\d.]+) V, "
                            r"VDS,sat ([-\d.]+) V$")
@@ -80,6 +82,19 @@ class Run:
         if not values:
             raise DatasheetError(f"{path} prints no {name}")
         return values
+
+    def at_hot_supply(self, name, pick=max):
+        # the row's values where it runs again at 85 C and 1.26 V, one pick a corner's process
+        values = {}
+        for where, value in self.row(name):
+            corner, _, condition = where.partition(" ")
+            if condition == HOT_SUPPLY:
+                values.setdefault(corner, []).append(value)
+        missing = [corner for corner in CORNERS if corner not in values]
+        if missing:
+            raise DatasheetError(f"row {name} has no value at {HOT_SUPPLY} for "
+                                 f"{', '.join(missing)}")
+        return [pick(values[corner]) for corner in CORNERS]
 
     def printed_at_corners(self, bench, name, pick=min):
         return [pick(self.printed(bench, corner, name)) for corner in CORNERS]
@@ -171,14 +186,15 @@ high gain for 2.5 Gb/s and range L wide band for 5 Gb/s.
 The input is a regulated cascode, whose booster lowers the input resistance so that the
 photodiode's capacitance does not set the bandwidth. A quarter-scale replica of the input stage
 sets the reference of a resistively loaded differential post-stage, and a DC-offset loop sinks a
-correction current at the input until the output offset is gone. The IP has no logic: rng_h drives
-the range switches and a few transistor-level inverters inside the analog blocks, so there is no
-logic bench, reset test or digital flow.
+correction current at the input until the output offset is gone. The pin pd powers the IP down.
+The IP has no logic: rng_h and pd drive switches and a few transistor-level inverters inside the
+analog blocks, so there is no logic bench, reset test or digital flow.
 """
 
 PINS = [
     ("in", "input", "photodiode anode. The photocurrent flows into this pin."),
     ("rng_h", "input", "range select, CMOS level. vdd selects range H, vss range L."),
+    ("pd", "input", "power-down, CMOS level. vdd powers the IP down, vss runs it."),
     ("ibias", "input", "50 uA reference current, sunk by the IP"),
     ("outp, outn", "output", "differential output. outp - outn rises with photocurrent."),
     ("vdd", "supply", "1.14 to 1.26 V"),
@@ -220,6 +236,10 @@ after {min(fine):.0f} to {max(fine):.0f} ns, because the offset loop removes the
 pace of its low corner (range_switch at tt and ss_cold). At 10 uA pp the output swings only
 {2e3 * half_swing:.1f} mV pp in range H at tt, so wait for the longer time before you send the
 smallest input.
+
+Hold pd at vss to run the IP. With pd at vdd it powers down but keeps sinking the reference, so
+that a shared reference is not disturbed, and light may keep falling on the photodiode; after pd
+falls, wait for the wake-up time given under Power-down before traffic.
 
 The output is not trimmed. Its offset reaches {max(offsets):.1f} mV at mean plus 3 sigma,
 more than half the swing at 10 uA pp ({1e3 * half_swing:.1f} mV in range H at tt), so the stage that
@@ -338,6 +358,9 @@ def write(run, path, pictures):
     lines += ["The loop figures are the worst over both ranges and over 0 and 250 uA of DC "
               "photocurrent. Start-up ramps the supply with rng_h following it, in both ranges. "
               "The range change is timed in both directions.", ""]
+
+    # power-down
+    lines += power_down_section(run)
 
     # headroom
     lines += ["Saturation margin", "-----------------", "",
@@ -519,6 +542,46 @@ def offset_section(run):
     lines += ["The mean and sigma of the rows are recovered from the mean - 3 sigma and mean + 3 "
               f"sigma that signoff records. {agreement} A record of 300 samples at tt is on the "
               "page Offset across mismatch (``make offset-record``).", ""]
+    return lines
+
+
+def power_down_section(run):
+    extracted = "extracted core"
+    current = run.at_corners("pd_current", max)
+    hot = run.at_hot_supply("pd_current_hot")
+    outputs = run.at_corners("pd_outputs", max)
+    outputs_hot = run.at_hot_supply("pd_outputs_hot")
+    high = run.printed_at_corners("pd", "in_high_v", max)
+    rows = [
+        span_row("current into vdd, pd high", "both", current, 2, "uA", "<= 2",
+                 f"{extracted}, pd"),
+        span_row("the same at 85 C and 1.26 V", "both", hot, 2, "uA", "<= 2",
+                 f"{extracted}, pd"),
+        span_row("abs(outp - outn), pd high", "both", outputs, 4, "mV", "<= 15",
+                 f"{extracted}, pd"),
+        span_row("the same at 85 C and 1.26 V", "both", outputs_hot, 4, "mV", "<= 15",
+                 f"{extracted}, pd"),
+        span_row("highest level of in, pd high, 0 to 500 uA", "both", high, 3, "V",
+                 "<= vdd + 0.1", f"{extracted}, pd"),
+        span_row("wake-up to 15 mV of the final output", "both",
+                 run.at_corners("wake_up", max), 1, "us", "<= 20", f"{extracted}, wake_up"),
+    ]
+    lines = ["Power-down", "----------", "",
+             "With pd at vdd the IP draws the current below from its vdd pin, measured through a "
+             "zero-volt source in that pin alone, with the photocurrent and the reference fed "
+             "from a supply of their own. The IP keeps sinking the 50 uA into ibias, so that a "
+             "shared reference is not disturbed, and keeps the input sink biased, so that light "
+             "still flows to vss and ``in`` stays near vss. Leakage is worst with ff devices hot "
+             "at the high supply, which no corner holds, so the current and the outputs are also "
+             "given with each corner's process at 85 C and 1.26 V. Each figure is the worst over "
+             "both ranges and 0 and 250 uA of DC photocurrent; the input's level is the highest "
+             "over a sweep from 0 to 500 uA.", ""]
+    lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
+    lines += ["Wake-up starts from the operating point with pd high and ends when outp, outn "
+              "and outp - outn are each within 15 mV of their final values, in both ranges at 0 "
+              "and 250 uA. In power-down the integrator of the offset loop is held near the "
+              "voltage at which the correction source carries a seventh of its balance current, "
+              "so the loop resumes from there.", ""]
     return lines
 
 

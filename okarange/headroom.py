@@ -17,15 +17,15 @@ SATURATED = [
     ("tia_core", "I_C0/4 sink", ("inr", "vbl", "vss")),
     ("poststage", "pair, vo side", ("outn", "vo", "tail")),
     ("poststage", "pair, vr side", ("outp", "vrf", "tail")),
-    ("poststage", "tail", ("tail", "vbn", "vss")),
+    ("poststage", "tail", ("tailm", "vbn", "vss")),
     ("offset_loop", "OTA pair, diode side", ("mirror", "inn", "tail")),
     ("offset_loop", "OTA pair, output side", ("ota", "inp", "tail")),
     ("offset_loop", "OTA mirror output", ("ota", "mirror", "vdd")),
-    ("offset_loop", "OTA tail", ("tail", "vbl", "vss")),
-    ("offset_loop", "M_P", ("diode", "ota", "vdd")),
+    ("offset_loop", "OTA tail", ("tailm", "vbl", "vss")),
+    ("offset_loop", "M_P", ("diode", "ota", "psrc")),
     ("offset_loop", "M_C", ("in", "gate", "vss")),
     ("bias", "vbl branch sink", ("nb1", "ibias", "vss")),
-    ("bias", "vbl branch source", ("vbl", "nb1", "vdd")),
+    ("bias", "vbl branch source", ("vbl", "nb1", "vbsrc")),
 ]
 RANGES = (("H", 1), ("L", 0))
 PHOTOCURRENTS_UA = (0, 250)
@@ -46,10 +46,11 @@ Vdd vdd 0 {{vdd}}
 Iref vdd ibias 50u
 Vrng rng 0 {{rng*vdd}}
 Rrng rng rng_h 1k
+Vpd pd 0 0
 Isink in 0 dc {{isink}}
-XCORE vdd 0 in in inr inr rng_h vbs vbl vo vr tia_core
-XPOST vdd 0 vo vr vbn rng_h outp outn poststage
-XBIAS vdd 0 ibias vbn vbs vbl bias
+XCORE vdd 0 in in inr inr rng_h pd vbs vbl vo vr tia_core
+XPOST vdd 0 vo vr vbn rng_h pd outp outn poststage
+XBIAS vdd 0 ibias pd vbn vbs vbl bias
 """
 
 

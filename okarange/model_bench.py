@@ -42,11 +42,14 @@ Vdd vdd 0 {{vdd}}
 Iref vdd ibias 50u
 Vrng rng 0 {{rng*vdd}}
 Rrng rng rng_h 1k
+* power-down pin held low through 1 kohm, so the IP runs
+Vpd pdlevel 0 0
+Rpd pdlevel pd 1k
 Ipd vdd in dc {{ipd}}
 Cpd in 0 250f
 Cloadp outp 0 50f
 Cloadn outn 0 50f
-XDUT vdd 0 in in inr inr rng_h ibias outp outn outpl outnl tia_chain
+XDUT vdd 0 in in inr inr rng_h pd ibias outp outn outpl outnl tia_chain
 Vholdp outpl 0 dc {{vholdp}}
 Vholdn outnl 0 dc {{vholdn}}
 """

@@ -16,7 +16,7 @@ DEVICES = {
     "i1": ("tia_core", "M1", ("g5", "ins", "vss")),
     "is": ("tia_core", "M_S", ("in", "vbs", "vss")),
     "ic": ("offset_loop", "M_C", ("in", "gate", "vss")),
-    "itail": ("poststage", "tail", ("tail", "vbn", "vss")),
+    "itail": ("poststage", "tail", ("tailm", "vbn", "vss")),
 }
 FIGURES = ("in_v", "g5_v", "vo_v", "vr_v", "out_cm_v", "tail_v", "i5_ma", "i1_ma", "is_ma",
            "ic_ua", "itail_ma", "idd_ma")

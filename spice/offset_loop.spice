@@ -1,5 +1,5 @@
 * DC-offset loop
-.subckt offset_loop vdd vss outp outn vbl in
+.subckt offset_loop vdd vss outp outn vbl vbn pd in
 
 * output low-pass
 * about 100 kohm and 0.2 pF, a pole near 4 MHz with the pair's gate
@@ -11,7 +11,9 @@ XCLPN inn vss cap_cmim w=11.5u l=11.5u
 
 * OTA tail
 * one fifth of the vbl diode, about 2 uA
-XMT tail vbl vss vss sg13_lv_nmos w=0.4u l=2u ng=1
+XMT tailm vbl vss vss sg13_lv_nmos w=0.4u l=2u ng=1
+* power-down switch in series with the tail; 1u/0.13u drops a few mV at the tail's 2 uA
+XMTS tail pdb tailm vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * OTA input pair
 * 24 um^2 for matching, long and narrow for a high VGS so that the drains keep room under the mirror.
@@ -48,7 +50,12 @@ XMSU mirror sugate ota vdd sg13_lv_pmos w=2u l=0.5u ng=1
 
 * correction current source
 * 40 units of the load, 40 uA at balance
-XMP diode ota vdd vdd sg13_lv_pmos w=40u l=1u ng=4 m=40
+XMP diode ota psrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=40
+* power-down switch at M_P's source, so that C_I keeps its charge on M_P's gate
+* At the source its gate sees the whole supply. At the drain, near the mirror diode's 0.5 V, 80u
+* of PMOS dropped 93 mV and 20u of NMOS 180 mV at ss_cold with 250 uA of photocurrent.
+* 48u/0.2u, about 60 ohm, lowers M_P's transconductance by at most a fifth at the top current
+XMPS psrc pd vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6
 * 3:9 mirror, 120 uA at balance; XMC keeps VDS,sat under 0.3 V at 480 uA
 XMD diode diode vss vss sg13_lv_nmos w=4u l=1u ng=1 m=3
 XMC in gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=9
@@ -58,4 +65,17 @@ XMC in gate vss vss sg13_lv_nmos w=4u l=1u ng=1 m=9
 XRF diode gate vss rhigh w=2u l=3u b=0 m=1
 * 16.5 pF, pole near 2.2 MHz at balance and 3 MHz at 370 uA
 XCF gate vss cap_cmim w=105u l=105u
+
+* power-down
+* In power-down, diode sits at vss, so the start-up switch XMSU joins ota to mirror. A small sink
+* from vbn, on only in power-down, keeps the mirror diodes biased, so that C_I holds M_P's gate near
+* where M_P carries its balance current when pd falls.
+* about 0.28 uA at tt, split between the two mirror diodes, so each carries about a seventh of its
+* share of the OTA tail and M_P starts near a seventh of its balance current, about 80 mV of C_I
+* away; long, because the sink counts in the power-down current
+XPCS mirror pd pcs vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPC pcs vbn vss vss sg13_lv_nmos w=0.5u l=20u ng=1
+* minimum inverter, it drives only the OTA tail switch
+XPDN pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPDP pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends offset_loop

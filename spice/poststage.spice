@@ -1,5 +1,5 @@
 * Differential post-stage
-.subckt poststage vdd vss vo vr vbn rng_h outp outn
+.subckt poststage vdd vss vo vr vbn rng_h pd outp outn
 
 * reference filter
 * 50 kohm and 2.2 pF put the pole near 1.5 MHz, so the replica and rhigh noise stay out of the band
@@ -56,7 +56,16 @@ XRDB vdd outp vss rppd w=3u l=2.8u b=0 m=1
 
 * tail
 * 30 bias units, 1.5 mA
-XMT tail vbn vss vss sg13_lv_nmos w=150u l=0.5u ng=30
+XMT tailm vbn vss vss sg13_lv_nmos w=150u l=0.5u ng=30
+* power-down switch in series with the tail, on in operation
+* The tail keeps its gate on vbn in power-down. 80u/0.13u drops 27 mV (range H) to 41 mV (range L)
+* at 1.5 mA and tt, and leaks about 0.26 uA off at ff, 85 C and 1.26 V.
+XMTS tail pdb tailm vss sg13_lv_nmos w=80u l=0.13u ng=8
+
+* power-down inverter
+* minimum inverter, it drives only the tail switch
+XPDN pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XPDP pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wire loads
 * estimated routing to the next stage

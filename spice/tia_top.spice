@@ -3,11 +3,11 @@
 * blocks and the wires between them
 * The booster inputs (ins, inrs) and the offset loop's inputs (outpl, outnl) are ports here, so
 * the open-loop benches break the loops on this same level.
-.subckt tia_chain vdd vss in ins inr inrs rng_h ibias outp outn outpl outnl
-XCORE vdd vss in ins inr inrs rng_h vbs vbl vo vr tia_core
-XPOST vdd vss vo vr vbn rng_h outp outn poststage
-XLOOP vdd vss outpl outnl vbl in offset_loop
-XBIAS vdd vss ibias vbn vbs vbl bias
+.subckt tia_chain vdd vss in ins inr inrs rng_h pd ibias outp outn outpl outnl
+XCORE vdd vss in ins inr inrs rng_h pd vbs vbl vo vr tia_core
+XPOST vdd vss vo vr vbn rng_h pd outp outn poststage
+XLOOP vdd vss outpl outnl vbl vbn pd in offset_loop
+XBIAS vdd vss ibias pd vbn vbs vbl bias
 
 * wire loads between blocks
 * estimated routing, kept when the core is drawn
@@ -18,9 +18,10 @@ XCWVBN vbn vss cparasitic c=10f
 XCWVBS vbs vss cparasitic c=5f
 XCWVBL vbl vss cparasitic c=5f
 XCWRNG rng_h vss cparasitic c=10f
+XCWPD pd vss cparasitic c=10f
 .ends tia_chain
 
 * loops closed
-.subckt tia_top vdd vss in rng_h ibias outp outn
-XCHAIN vdd vss in in inr inr rng_h ibias outp outn outp outn tia_chain
+.subckt tia_top vdd vss in rng_h pd ibias outp outn
+XCHAIN vdd vss in in inr inr rng_h pd ibias outp outn outp outn tia_chain
 .ends tia_top

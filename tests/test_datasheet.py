@@ -63,3 +63,24 @@ def test_rows_pick_the_worst_of_several(tmp_path):
     assert run.at_corners("function", max) == [3, 3, 3, 3]
     with pytest.raises(DatasheetError, match="several values"):
         run.at_corners("function")
+
+
+def test_hot_supply_values_apart_from_the_corners(tmp_path):
+    print("pd_current: the 85 C, 1.26 V runs are read apart from the corners' own values")
+    values = "row,where,value,unit,netlist\n"
+    for index, corner in enumerate(CORNERS):
+        values += f"pd_current,{corner},{0.1 + index},uA,schematic\n"
+        values += f"pd_current,{corner} temp=85 vdd=1.26,{1.0 + index},uA,schematic\n"
+        values += f"pd_current,{corner} temp=85 vdd=1.26,{1.5 + index},uA,schematic\n"
+    run = make_run(tmp_path, [(90, 90)] * 4, values)
+    assert run.at_corners("pd_current", max) == [0.1, 1.1, 2.1, 3.1]
+    assert run.at_hot_supply("pd_current") == [1.5, 2.5, 3.5, 4.5]
+    assert run.at_hot_supply("pd_current", min) == [1.0, 2.0, 3.0, 4.0]
+
+
+def test_hot_supply_needs_every_corner(tmp_path):
+    values = "row,where,value,unit,netlist\n" + "".join(
+        f"pd_current,{corner} temp=85 vdd=1.26,1.0,uA,schematic\n" for corner in CORNERS[1:])
+    run = make_run(tmp_path, [(90, 90)] * 4, values)
+    with pytest.raises(DatasheetError, match="tt"):
+        run.at_hot_supply("pd_current")

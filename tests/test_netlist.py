@@ -10,7 +10,7 @@ from okarange.netlist import (Circuit, NetlistError, capacitance_sums, parse_val
                               read_text, total)
 
 EXTRACTED = CASES / "extracted_core.spice"
-TOP = "XDUT vdd 0 in in inr inr rng_h vbs vbl vo vr tia_core"
+TOP = "XDUT vdd 0 in in inr inr rng_h pd vbs vbl vo vr tia_core"
 
 
 def extracted():

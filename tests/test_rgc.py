@@ -40,7 +40,7 @@ def test_no_pole_in_range_fails():
 
 def test_stage_sums_units_and_wiring():
     print("two M5 units, extracted wiring with a bridge into cin, cg5 and both bridge terms")
-    flat = Circuit(read_text("XDUT vdd 0 in in inr inr rng_h vbs vbl vo vr tia_core",
+    flat = Circuit(read_text("XDUT vdd 0 in in inr inr rng_h pd vbs vbl vo vr tia_core",
                              netlist=read_file(CASES / "extracted_core.spice")))
     units = {device: flat.units(block, label, *nets)
              for device, (block, label, nets) in rgc.DEVICES.items() if device != "mc"}

@@ -10,17 +10,21 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
  photodiode      R_LH   R_LL--Msw(rng_h)               R_D   R_D
  250 fF           |      |                              |     |
   in ----+--------+------+-- vo --------------------> M_PA   M_PB <-- vrf <-RC-- vr (replica,
-         |        M5 <-- g5 --R_B-- vdd                 \     /                   quarter scale)
+         |        M5 <-- g5 --R_B--Mpd(pd)-- vdd        \     /                   quarter scale)
   ins ---+--> M1 (booster)                              tail        outp, outn (50 fF each)
          +--- M_S (input sink) <-- RC <-- vbn                          |
          +--- M_C (correction) <-- NMOS mirror <-- M_P <-- C_I -- 5T OTA <-- rhigh/cmim <--+
+
+ pd high: the PMOS Mpd opens R_B and an NMOS holds g5 at vss (both in the replica too), so the light
+ flows to vss through M_S, which stays biased. Switches in series cut the post-stage tail, the OTA
+ tail, M_P and the vbl branch of the bias.
 ```
 
 ## Status
 
-Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection and a margin over each main limit. The IP has no logic: `rng_h` drives the range switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
+Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection, a margin over each main limit, and a power-down mode: with `pd` high the IP draws under 2 uA from its vdd pin, even at 85 C and 1.26 V, keeps a path to vss for the light and wakes up in microseconds. The IP has no logic: `rng_h` and `pd` drive switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the power-down mode, the drawn post-stage, offset loop and bias, the assembled macro, and the limiting amplifier with the lane that joins it to the front end.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the drawn post-stage, offset loop and bias, the assembled macro, and the limiting amplifier with the lane that joins it to the front end.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
@@ -31,60 +35,66 @@ The figures below come from the whole `signoff run signoff/okarange_tia.toml` of
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
-| bandwidth, range H | >= 2.0 GHz | 2.81 GHz | ss_hot | met |
-| transimpedance, range L | >= 40 dBohm | 44.9 dBohm | ff_cold | met |
-| bandwidth, range L | >= 3.5 GHz | 4.01 GHz | ss_hot | met |
-| input-referred noise, 10 MHz to 2 GHz, range H (.noise) | <= 1.6 uA rms | 0.94 uA rms | ss_hot | met |
-| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 96.9 % | ss_hot | met |
-| output offset, range H, mean and 3 sigma | within 15 mV | 9.3 mV | ss_cold | met |
-| output offset, range L, mean and 3 sigma | within 15 mV | 9.5 mV | ss_cold | met |
-| saturation margin of every biased device, 0 and 250 uA | >= 50 mV | 84.3 mV | ss_cold | met |
-| supply power, range L, idle | <= 9 mW | 4.36 mW | tt | met |
+| bandwidth, range H | >= 2.0 GHz | 2.79 GHz | ss_hot | met |
+| transimpedance, range L | >= 40 dBohm | 44.8 dBohm | ff_cold | met |
+| bandwidth, range L | >= 3.5 GHz | 3.99 GHz | ss_hot | met |
+| input-referred noise, 10 MHz to 2 GHz, range H (.noise) | <= 1.6 uA rms | 0.95 uA rms | ss_hot | met |
+| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 97.1 % | ss_hot | met |
+| output offset, range H, mean and 3 sigma | within 15 mV | 9.0 mV | ff_cold | met |
+| output offset, range L, mean and 3 sigma | within 15 mV | 10.5 mV | ss_cold | met |
+| saturation margin of every biased device, 0 and 250 uA | >= 50 mV | 72.0 mV | ss_hot | met |
+| supply power, range L, idle | <= 9 mW | 4.37 mW | tt | met |
 | bit errors, range H, 2.5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
 | bit errors, range L, 5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
-| booster loop phase margin | >= 45 deg | 71.7 deg | ff_cold | met |
-| DC-offset loop phase margin | >= 60 deg | 77.2 deg | ss_cold | met |
-| DC-offset loop low corner | <= 1 MHz | 0.23 MHz | ff_cold | met |
-| start-up, both ranges | <= 20 us | 4.2 us | ss_cold | met |
-| model against transistors, range L bandwidth | <= 10 % | 3.9 % | ff_cold | met |
+| booster loop phase margin | >= 45 deg | 73.3 deg | ff_cold | met |
+| DC-offset loop phase margin | >= 60 deg | 79.3 deg | ss_cold | met |
+| DC-offset loop low corner | <= 1 MHz | 0.21 MHz | ff_cold | met |
+| start-up, both ranges | <= 20 us | 4.3 us | ss_hot | met |
+| model against transistors, range L bandwidth | <= 10 % | 3.8 % | ff_cold | met |
 | model transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
-| model bandwidth, range H | >= 2.0 GHz | 2.73 GHz | ss_hot | met |
-| model transimpedance, range L | >= 40 dBohm | 44.9 dBohm | ff_cold | met |
-| model bandwidth, range L | >= 3.5 GHz | 3.91 GHz | ss_hot | met |
-| supply gain, vdd to outp - outn, 100 kHz to 100 MHz (project) | <= -20 dB | -23.6 dB | ss_cold | met |
+| model bandwidth, range H | >= 2.0 GHz | 2.71 GHz | ss_hot | met |
+| model transimpedance, range L | >= 40 dBohm | 44.8 dBohm | ff_cold | met |
+| model bandwidth, range L | >= 3.5 GHz | 3.90 GHz | ss_hot | met |
+| supply gain, vdd to outp - outn, 100 kHz to 100 MHz (project) | <= -20 dB | -23.8 dB | ss_cold | met |
 | transimpedance margin, range H (project) | >= 49 dBohm | 50.5 dBohm | ff_cold | met |
-| bandwidth margin, range H (project) | >= 2.2 GHz | 2.81 GHz | ss_hot | met |
-| transimpedance margin, range L (project) | >= 43 dBohm | 44.9 dBohm | ff_cold | met |
-| bandwidth margin, range L (project) | >= 3.85 GHz | 4.01 GHz | ss_hot | met |
-| noise margin, range H (project) | <= 1.2 uA rms | 0.94 uA rms | ss_hot | met |
-| power margin, range L, every corner (project) | <= 6 mW | 5.06 mW | ff_cold | met |
-| supply gain, 100 MHz to 2 GHz (stretch) | <= -6 dB | -16.6 dB | tt | met |
-| peaking, range H (stretch) | <= 1 dB | 0.85 dB | tt, mismatch | met |
-| peaking, range L (stretch) | <= 1 dB | 0.65 dB | tt, mismatch | met |
+| bandwidth margin, range H (project) | >= 2.2 GHz | 2.79 GHz | ss_hot | met |
+| transimpedance margin, range L (project) | >= 43 dBohm | 44.8 dBohm | ff_cold | met |
+| bandwidth margin, range L (project) | >= 3.85 GHz | 3.99 GHz | ss_hot | met |
+| noise margin, range H (project) | <= 1.2 uA rms | 0.95 uA rms | ss_hot | met |
+| power margin, range L, every corner (project) | <= 6 mW | 5.10 mW | ff_cold | met |
+| current into vdd with pd high, both ranges, 0 and 250 uA (project) | <= 2 uA | 0.32 uA | ff_cold | met |
+| the same with each corner's process at 85 C and 1.26 V (project) | <= 2 uA | 1.75 uA | ff_cold process | met |
+| `in` with pd high and 0 to 500 uA of light (project) | within vss - 0.1 V and vdd + 0.1 V | 65 mV at most | ss_hot | met |
+| abs(outp - outn) with pd high, also at 85 C and 1.26 V (project) | <= 15 mV | under 0.001 mV | all | met |
+| wake-up from power-down, both ranges, 0 and 250 uA (project) | <= 20 us | 7.1 us | ss_hot | met |
+| supply gain, 100 MHz to 2 GHz (stretch) | <= -6 dB | -16.9 dB | tt | met |
+| peaking, range H (stretch) | <= 1 dB | 0.76 dB | tt, mismatch | met |
+| peaking, range L (stretch) | <= 1 dB | 0.60 dB | tt, mismatch | met |
 | settling after a range change (stretch) | <= 1 us | 29 ns | ss_cold | met |
-| R_in at the band edge (stretch) | <= 60 ohm | 79.2 ohm (H), 96.7 ohm (L) | ss_hot | missed |
-| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 14 of 30 samples | missed |
+| R_in at the band edge (stretch) | <= 60 ohm | 77.8 ohm (H), 94.7 ohm (L) | ss_hot | missed |
+| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 13 of 30 samples | missed |
 
-The drawn core passes DRC and LVS in `signoff run signoff/tia_core.toml`, which also holds every saturated device of the core to 50 mV with the post-stage as its load (162.8 mV or more at tt, ss_cold and ff_cold). It measures 32.1 um by 66.4 um (2135 um^2). Each matched group is a row of seven units, a dummy at each end and the replica at the centre. The picture is written by `make layout-picture`.
+The drawn core passes DRC and LVS in `signoff run signoff/tia_core.toml`, which also holds every saturated device of the core to 50 mV with the post-stage as its load (163.2 mV or more at tt, ss_cold and ff_cold). It measures 34.6 um by 70.1 um (2421 um^2, with the two power-down rows at the bottom). Each matched group is a row of seven units, a dummy at each end and the replica at the centre. The picture is written by `make layout-picture`.
 
 <img src="doc/tia_core_layout.png" alt="layout of tia_core" width="280">
 
-The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, extracted core, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The input sits slightly lower because the booster M1 was widened for bandwidth, which lowers its VGS, and the drop across R_B is kept at 0.3 V or more for booster gain at tt, and 137 mV at ss_cold.
+The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, extracted core, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The input sits slightly lower because the booster M1 was widened for bandwidth, which lowers its VGS, and the drop across R_B and its power-down switch is kept at 0.3 V or more for booster gain at tt, and 134 mV at ss_cold.
 
 | node | range H | range L |
 |---|---|---|
-| in | 0.381 V | 0.382 V |
-| g5 (gate of M5) | 0.891 V | 0.887 V |
+| in | 0.385 V | 0.386 V |
+| g5 (gate of M5) | 0.896 V | 0.892 V |
 
 ## Pins
 
 | pin | use |
 |---|---|
 | in | photodiode anode, photocurrent flows into this pin |
-| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns, but within 1 mV only after 35 to 1247 ns, which matters at 10 uA pp (range_switch at tt and ss_cold, whole run). |
+| pd | power-down, CMOS level: vdd powers the IP down, vss runs it. With pd high the IP draws at most 0.32 uA from vdd at the four corners and 1.75 uA with the ff process at 85 C and 1.26 V, keeps sinking the 50 uA reference, holds outp and outn together and lets light of up to 500 uA flow to vss with `in` at 65 mV or less. After pd falls, outp, outn and outp - outn are back within 15 mV in at most 7.1 us (benches pd and wake_up, whole run). |
+| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns, but within 1 mV only after 34 to 1282 ns, which matters at 10 uA pp (range_switch at tt and ss_cold, whole run). |
 | ibias | 50 uA reference current, sunk by the block |
-| outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.9 mV), so the next stage must remove the offset before it slices. |
-| vdd, vss | 1.14 to 1.26 V supply. Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.6 uA of photocurrent in range L, and 9.5 uA through a bond wire of 1 nH and 0.5 ohm (whole run and the datasheet's supply_bond run), so keep the supply quiet or decouple it. |
+| outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.8 mV), so the next stage must remove the offset before it slices. |
+| vdd, vss | 1.14 to 1.26 V supply. Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.5 uA of photocurrent in range L, and 9.4 uA through a bond wire of 1 nH and 0.5 ohm (whole run and the datasheet's supply_bond run), so keep the supply quiet or decouple it. |
 
 ## Using the project
 
