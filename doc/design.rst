@@ -265,8 +265,9 @@ the drain, near the mirror diode's 0.5 V, a switch had too little drive (design 
 
 Leakage is worst with ff devices hot at the high supply, so ``pd`` runs again at 85 C and 1.26 V
 with each corner's process. There the current reaches 1.75 uA (ff, range H, no light; whole run),
-and at the four corners themselves 0.32 uA. Of the 1.7 uA, M5 leaks about 1.1 uA with its gate at
-vss and the supply across it (main and replica), because this kit's NMOS at L = 0.2 um leaks three
+and at the four corners themselves 0.32 uA. In an ``.op`` of the schematic there, with every
+device's current printed (design notes, Power-down), M5 leaked about 1.1 uA of the 1.7 uA with its
+gate at vss and the supply across it (main and replica), because this kit's NMOS at L = 0.2 um leaks three
 times what it does at 0.13 um. That current is the price of the light's path through M_S. The
 post-stage tail switch leaks 0.26 uA, the precharge sink below draws 0.25 uA, and the PMOS switches
 at L = 0.2 um leak about 0.1 uA together.

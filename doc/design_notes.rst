@@ -460,3 +460,11 @@ generator's unused top gate straps were under the minimum metal1 area (M1.d), th
 end of its drain strip (V1.c1), and the narrow g5 tracks ended too close to their vias (M2.c1,
 V2.c1). The script now grows the top straps, puts both drain tracks inside the strip's metal1 and
 lengthens the tracks past their end vias.
+
+The power-down rows and their fault lengthen CI. In the clean-clone ``.ci/run`` of commit 75c55dc
+the spec check of ``signoff/okarange_tia.toml`` took 521 s and its faults check 290 s, against 430
+and 175 s before, and the whole ``.ci/run`` 15.0 minutes against 11.5. ``wake_up`` took 20 to 24 s
+a corner and ``pd`` 4 s. The faults check is set by the two model faults: each ran the model bench
+at its four corners two at a time (77 to 153 s a corner) and took 282 and 289 s, while the new
+fault ``rb_switch_left_out``, layout build included, took 19 s. Why the model faults took longer
+than before was not looked into.

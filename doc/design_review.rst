@@ -298,9 +298,9 @@ unless another run is named.
      - medium
      - pd_current and pd_outputs also run at 85 C and 1.26 V at every corner, as rows of their own
        (pd_current_hot, pd_outputs_hot), because a row with ``at`` runs only at its conditions.
-     - pd_current_hot: 1.75 uA at worst (ff process, range H, no light), against 2 uA. M5 with its
-       gate at vss leaks about 1.1 uA of it, which the plan had not counted (design notes,
-       Power-down). pd_outputs_hot: 0.0001 mV at most.
+     - pd_current_hot: 1.75 uA at worst (ff process, range H, no light), against 2 uA. In an ``.op`` of the schematic
+       with every device's current printed, M5 with its gate at vss leaked about 1.1 uA of it,
+       which the plan had not counted (design notes, Power-down). pd_outputs_hot: 0.0001 mV at most.
    * - D5
      - Wake-up would restart the integrator from I_C = 0, where start-up was slow.
      - medium
@@ -308,8 +308,9 @@ unless another run is named.
        its mirror node while M_P carries no current. In power-down the same switch is on, and a
        sink of about 0.25 uA from vbn keeps the mirror diodes biased, so C_I holds M_P's gate near
        its balance point; M_P is cut at its source, not at its gate.
-     - wake_up at every corner, both ranges, 0 and 250 uA: 7.1 us (ss_hot, range L, 250 uA) at worst, and 0.83 us at
-       ss_cold, range L, no light. startup at every corner: 4.3 us (ss_hot) at worst.
+     - wake_up at every corner, both ranges, 0 and 250 uA: 7.1 us at worst (ss_hot, range L, 250
+       uA), and 0.83 us at ss_cold, range L, no light. startup at every corner: 4.3 us at worst
+       (ss_hot).
    * - F1
      - Above 100 MHz the supply still reaches the output (-16.9 dB at worst from 1 to 2 GHz), and
        referred to the input, 10 mV of ripple there equals several microamperes of photocurrent in

@@ -105,7 +105,7 @@ make run     # installs the Python packages, draws the core, simulates every ben
 make test    # the CI check: draws the core, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit dd935ef with an empty HOME and 8 cores, `.ci/run` took 11.5 minutes and `make run` 4.2 minutes. In that CI run the longest benches at tt were `model` (150 s against its limit of 30 minutes), `prbs_h` and `prbs_l` (83 s each against 5 minutes) and `eye_l` (43 s against 30 minutes), read from the start and end times of their logs. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
+`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit 75c55dc with an empty HOME and 8 cores, `.ci/run` took 15.0 minutes and `make run` 5.7 minutes. In that CI run the longest benches at tt were `model` (152 s against its limit of 30 minutes), `prbs_h` (94 s) and `prbs_l` (79 s) against 5 minutes, and `eye_l` (60 s against 30 minutes), read from the start and end times of their logs; over the four corners `prbs_h` took at most 98 s. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
 
 Records too long for CI are make targets that write their results, failures included, to doc/ with the run that made them:
 
