@@ -53,7 +53,7 @@ XMSU mirror sugate ota vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMP diode ota psrc vdd sg13_lv_pmos w=40u l=1u ng=4 m=40
 * power-down switch at M_P's source, so that C_I keeps its charge on M_P's gate
 * At the source its gate sees the whole supply. At the drain, near the mirror diode's 0.5 V, 80u
-* of PMOS dropped 93 mV and 20u of NMOS 180 mV at ss_cold with 250 uA of photocurrent.
+* of PMOS dropped 101 mV and 20u of NMOS 180 mV at ss_cold with 250 uA of photocurrent.
 * 48u/0.2u, about 60 ohm, lowers M_P's transconductance by at most a fifth at the top current
 XMPS psrc pd vdd vdd sg13_lv_pmos w=48u l=0.2u ng=6
 * 3:9 mirror, 120 uA at balance; XMC keeps VDS,sat under 0.3 V at 480 uA
