@@ -13,7 +13,7 @@ show_table = folder=$$(sed -n 's|.*runs in \(build/signoff/[^ ]*\)$$|\1|p' $(1) 
   test -n "$$folder" && test -f "$$folder/table.md" || { echo "no results table in $(1)"; exit 1; }; \
   echo; cat "$$folder/table.md"
 
-.PHONY: all setup stimuli run datasheet model-records crossings offset-record layout layout-picture test pytest signoff clean
+.PHONY: all setup stimuli run datasheet model-records crossings offset-record layout netlists layout-picture test pytest signoff clean
 
 all: stimuli
 
@@ -30,7 +30,7 @@ stimuli:
 	  { echo "generated stimuli differ from the committed ones"; exit 1; }; fi
 
 # every bench at the typical corner, then the results table
-run: setup stimuli layout
+run: setup stimuli netlists
 	@mkdir -p build
 	@signoff sim signoff/okarange_tia.toml $(BENCHES) --corner tt 2>&1 | tee build/run_tt.log; \
 	  status=$${PIPESTATUS[0]}; test $$status -eq 0 || exit $$status; \
@@ -41,16 +41,17 @@ run: setup stimuli layout
 SIGNOFF_RUN := build/signoff/okarange_tia
 BOND_RUN := build/signoff/supply_bond
 datasheet:
-	@test -f $(SIGNOFF_RUN)/report.json && test -f build/signoff/tia_core/report.json || \
-	  { echo "no whole sign-off run in build/signoff, run make signoff first"; exit 1; }
+	@for report in $(SIGNOFF_RUN) $(LAYOUTS:%=build/signoff/%); do \
+	  test -f $$report/report.json || \
+	  { echo "no sign-off run in $$report, run make signoff first"; exit 1; }; done
 	signoff sim signoff/okarange_tia.toml supply_bond --corner tt,ss_cold,ss_hot,ff_cold --out $(BOND_RUN)
 	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --bond $(BOND_RUN)/spec --out doc
-	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --core build/signoff/tia_core --bond $(BOND_RUN) \
+	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --blocks build/signoff --bond $(BOND_RUN) \
 	  --out doc/datasheet.rst
 
 # long-PRBS eyes and sensitivity of the model at tt, outside CI
 MODEL_RUN := signoff sim signoff/okarange_tia.toml model --corner tt --samples 0 --out build/signoff/model_tt
-model-records: setup stimuli layout
+model-records: setup stimuli netlists
 	@mkdir -p build
 	@{ echo "command: $(MODEL_RUN)"; echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > build/model_records.log; \
 	  $(MODEL_RUN) 2>&1 | tee -a build/model_records.log; \
@@ -64,7 +65,7 @@ model-records: setup stimuli layout
 CROSSINGS := ff_hot_low ss_bcs ff_wcs
 CROSSING_BENCHES := ac_h ac_l noise_h offset_h stab_rgc stab_loop headroom startup supply
 CROSSING_LOGS := $(CROSSINGS:%=build/crossing_%.log)
-crossings: setup stimuli layout
+crossings: setup stimuli netlists
 	@mkdir -p build
 	@failed=""; for corner in $(CROSSINGS); do \
 	  log=build/crossing_$$corner.log; \
@@ -81,24 +82,40 @@ crossings: setup stimuli layout
 
 # mismatch record of the offset rows at the typical corner, outside CI
 OFFSET_RUN := signoff sim signoff/okarange_tia.toml offset_h offset_l --corner tt --samples 300
-offset-record: setup layout
+offset-record: setup netlists
 	@mkdir -p build
 	@{ echo "command: $(OFFSET_RUN)"; echo "started: $$(date -u '+%Y-%m-%d %H:%M UTC')"; } > build/offset_record.log; \
 	  $(OFFSET_RUN) 2>&1 | tee -a build/offset_record.log; \
 	  echo "exit status: $${PIPESTATUS[0]}" >> build/offset_record.log; \
 	  $(PYTHON) -m okarange.record offset build/offset_record.log
 
-# drawn core: Magic script, then the layers Magic leaves out of the GDS
+# drawn blocks: Magic scripts, then the layers Magic leaves out of the GDS
+LAYOUTS := tia_core poststage offset_loop bias
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  ../../layout/tia_core.tcl > magic.log 2>&1 < /dev/null
-	@grep "^tia_core: wrote" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/add_extblock.py build/layout/tia_core.gds
+	@for cell in $(LAYOUTS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  ( cd build/layout && $(MAGIC) ../../layout/$$cell.tcl > magic_$$cell.log 2>&1 < /dev/null ); \
+	  grep "^$$cell: wrote" build/layout/magic_$$cell.log || { tail -20 build/layout/magic_$$cell.log; exit 1; }; \
+	  $(PYTHON) layout/add_extblock.py build/layout/$$cell.gds || exit 1; \
+	done
 
-# picture of the drawn core for the documents
+# extracted netlists for the whole IP, parallel fingers as one instance each
+# Magic writes every finger as a device of its own, which made the long transients three to four
+# times slower; merged, the same devices and capacitors simulate as fast as the schematics did.
+netlists: layout
+	rm -rf build/netlists && mkdir -p build/netlists
+	@for cell in $(LAYOUTS); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_units.py build/extracted/$$cell.spice build/netlists/$$cell.spice || exit 1; \
+	done
+
+# pictures of the drawn blocks for the documents
 layout-picture: layout
-	$(PYTHON) layout/picture.py build/layout/tia_core.gds doc/tia_core_layout.png
+	@for cell in $(LAYOUTS); do \
+	  $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -113,7 +130,7 @@ signoff:
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-test: setup stimuli layout pytest signoff
+test: setup stimuli netlists pytest signoff
 
 clean:
 	rm -rf build

@@ -6,10 +6,10 @@ them and carries the wire loads between blocks. Its ports include the loop input
 ``outpl``, ``outnl``), so the open-loop benches break the loops on this same level. ``tia_top`` ties
 ``in`` to ``ins``, ``inr`` to ``inrs`` and the outputs to the offset loop's inputs.
 
-``tia_core`` is drawn (see Layout below). Every figure in this note names its bench and comes from one
+Every block is drawn (see Layout below). Every figure in this note names its bench and comes from one
 of two runs of this revision: ``make run`` at tt, or the whole ``signoff run
-signoff/okarange_tia.toml`` for worst cases over the four corners. In both, ``tia_core`` is the netlist
-extracted from its layout and the other blocks are schematics with estimated wire loads.
+signoff/okarange_tia.toml`` for worst cases over the four corners. In both, every block is the netlist
+extracted from its layout, and only the wires between blocks are estimated.
 
 Blocks
 ------
@@ -125,7 +125,7 @@ in                      0.385 V    0.386 V
 g5                      0.896 V    0.892 V
 vo                      0.978 V    1.084 V
 vr                      0.978 V    1.084 V
-output common mode      1.007 V    1.001 V
+output common mode      1.008 V    1.001 V
 post-stage tail node    0.400 V    0.489 V
 I5 (M5)                 1.127 mA   1.128 mA
 I1 (M1)                 0.490 mA   0.497 mA
@@ -136,11 +136,12 @@ supply current          3.58 mA    3.64 mA
 ======================  =========  =========
 
 I_C settles at 102 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
-gives about 120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly,
-and the difference is a small systematic part of the output offset.
+gives about 120 uA. The replica's I_C0/4 sink is short by about as much, because the bias block's vbl
+branch gives 85 % of its design current at tt (design notes, Bias mirror ratio). The difference is a
+small systematic part of the output offset.
 
 The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
-on the extracted core, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
+on the extracted blocks, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
 photocurrent with the offset loop settled. The whole run's smallest margin is 72.0 mV, on the
 post-stage tail at ss_hot, range H, behind its power-down switch, and next 72.2 mV on the output side
 of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B and
@@ -283,11 +284,34 @@ starting current (whole run, both ranges, four corners).
 Layout
 ------
 
-The drawn core is ``tia_core``: the input stage, its replica and both loads. ``layout/tia_core.tcl``
-places the kit's Magic device generators in rows and wires them with painted metal, and ``make
-layout`` writes ``build/layout/tia_core.gds`` and adds the EXTBlock layer that Magic leaves out over
-the rppd bodies. The sink gate filter (rhigh and 3.75 pF) moved to ``bias``, so the core holds the
-matched rows, the replica's I_C0/4 sink and nothing else.
+Each block is drawn by a Magic script in ``layout/`` that places the kit's device generators and wires
+them with painted metal. ``make layout`` writes the four GDS files to ``build/layout/`` and adds the
+layers that Magic leaves out: EXTBlock over every rppd and rhigh, and nSD over rhigh, which would
+otherwise read back as rppd. ``make netlists`` then extracts each block with ``signoff extract`` and
+writes its parallel fingers as one instance each (``layout/merge_units.py``). Those are the netlists
+that every row simulates: Magic writes each finger as a device of its own, which made the long
+transients three to four times slower (design notes, Drawn blocks). Each block has its own
+configuration with DRC, LVS, extraction and one row on the block alone.
+
+==============  ===============  ============  ==========  ====================================
+block           outline          area          wiring      row on the block alone
+==============  ===============  ============  ==========  ====================================
+tia_core        34.6 x 70.1 um   2421 um^2     227 fF      headroom_core, 163.2 mV or more
+poststage       89.2 x 74.7 um   6660 um^2     272 fF      post_bw, 6.88 GHz or more
+offset_loop     198.5 x 124.3 um 24659 um^2    1011 fF     loop_offset, 0.26 mV at most
+bias            65.1 x 51.4 um   3343 um^2     33 fF       sink_bias, 4.7 % at most
+==============  ===============  ============  ==========  ====================================
+
+The areas and wiring come from ``signoff run`` of each block's configuration, and each row's figure
+is its worst over tt, ss_cold and ff_cold there. The cap_cmim plates take 20,800 um^2 of the 37,100
+um^2.
+
+Core
+~~~~
+
+The drawn core is ``tia_core``: the input stage, its replica and both loads. The sink gate filter
+(rhigh and 3.75 pF) moved to ``bias``, so the core holds the matched rows, the replica's I_C0/4 sink
+and nothing else.
 
 .. image:: tia_core_layout.png
    :width: 280
@@ -319,7 +343,7 @@ low-impedance input. The ports are labelled on metal in the top cell, and so are
 ``g5``, ``g5r``, ``nsw``, ``nswr``, ``rbs`` and ``rbsr``, so that benches can probe them on the
 extracted netlist.
 
-``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 227.4 fF of
+``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 226.7 fF of
 extracted wiring, and the project's row ``headroom_core`` (every saturated unit of the core with the
 post-stage and bias as its load and a bench current for the correction) at 163.2 mV or more at tt,
 ss_cold and ff_cold. The core measures 34.6 um by 70.1 um, 2421 um^2, of which the power-down rows
@@ -343,18 +367,61 @@ inside the generated cells: each booster unit's drain strip faces its guard ring
 units grew from 12 to 18 um when the core was redrawn for bandwidth. The pull-downs and the track
 that reaches them below the booster row added 5.1 fF to ``g5``.
 
-Bandwidth at ss_hot, the worst corner for both ranges, with the schematic core (``signoff sim
+Post-stage
+~~~~~~~~~~
+
+The signal column holds, from the bottom, the tail as two rows of 15 fingers of 5 um by 0.5 um, its
+power-down switch, the pair as a row D A B B A D of three-finger units of 8 um (each side six fingers,
+common-centroid) and the loads R_D as columns D A B B A D, each load two parallel halves of 1.5 um.
+The pair's contacts cover 30 % of each finger, and the two ``outn`` units join on metal4 above the
+pair, so no ``outn`` track runs past the ``outp`` units. The filter column holds the delay resistor
+(three straight rhigh units of 16.67 um in series), the filter resistor (one straight rhigh unit of
+37 um), the supply return's rppd and its range switch, and beside them the bypass switches and the
+inverters. The capacitors fill the rest: the 38 um filter capacitor as four units of 19 um, because
+the generator stops at 30 um, and the others as single devices, away from the pair. The inner nets
+``tail``, ``tailm``, ``vrf`` and ``vret`` are labelled. The block's row ``post_bw`` drives ``vo`` and
+``vr`` at their quiescent level into 50 fF a side and reads 7.74 GHz (range L) at tt, against 8.74
+GHz as a schematic.
+
+Offset loop
+~~~~~~~~~~~
+
+The mirror filter capacitor (16.5 pF) is a 4 x 4 array of units of 26.25 um on the left, with the 3:9
+mirror and its rhigh below it. M_P is four rows of 20 units of 20 um by 1 um in two fingers, half the
+OTA mirror's device each, with a dummy at each end of every row, and the OTA mirror sits in the same
+well at the right-hand end of those rows as D A B B A D. The OTA pair is a column D A B B A D of units
+of 0.6 um by 20 um, two in parallel for each side, next to the rhigh of the output low-pass and its
+two capacitors. C_I is a 2 x 2 array of units of 29.5 um. Note that the drawn pair has fingers of 0.6
+um for the schematic's one of 1.2 um: LVS matches the sum of the widths, and the rows simulate the
+fingers as drawn. The wire from M_C's drains to ``in`` adds 4.3 fF, and each output port 0.3 fF, since
+the low-pass rhigh sits next to it. The row ``loop_offset`` reads the input offset at which the block
+sinks its 120 uA balance current from ``in`` at 0.40 V: 0.26 mV at most, against the plan's 0.5 mV
+for the systematic offset.
+
+Bias
+~~~~
+
+The 50 um filter capacitor of ``vbs`` fills the right-hand side. The column beside it holds the two
+NMOS rows D XMB1 D and D XMB0 D, the PMOS row D XMB2 XMB3 D with XMBS beside it, the vbl diode, and the
+rppd and rhigh, one above the other. XMB0 stays one finger of 5 um, the finger of the sinks it biases
+(the post-stage tail has the same, M_S 6.25 um). The row ``sink_bias`` loads ``vbn`` and ``vbs`` with
+one such finger each at 0.4 V and holds their current within 10 % of ibias (4.7 % at most, ss_cold).
+The vbl branch delivers 70 to 95 % of its fifth (stretch row ``vbl_ratio``, design notes, Bias
+mirror ratio).
+
+Bandwidth at ss_hot, the worst corner for both ranges, with every block a schematic (``signoff sim
 signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic --samples 0``, no wire loads inside
-the core) and with the extracted core (whole run):
+the blocks) and with every block extracted (whole run):
 
 =======  =========  =========  =========
 range    schematic  extracted  limit
 =======  =========  =========  =========
-H        3.35 GHz   2.78 GHz   2.0 GHz
-L        4.62 GHz   3.95 GHz   3.5 GHz
+H        3.35 GHz   2.69 GHz   2.0 GHz
+L        4.67 GHz   3.92 GHz   3.5 GHz
 =======  =========  =========  =========
 
-Range L keeps 12.8 % of margin over the specification's limit with the drawn core, and 2.5 % over the
-project's own 3.85 GHz. The power-down switches took it from 4.01 GHz (design notes, Power-down),
-which leaves less room for the post-stage's drawn load. ``g5`` costs the most bandwidth for each fF,
-and the design notes list what was tried to cut it and how the input stage was resized for margin.
+Range L keeps 12.0 % of margin over the specification's limit, and 1.8 % over the project's own 3.85
+GHz. With the core alone extracted it read 3.99 GHz, so the drawn post-stage and offset loop took 1.8 %
+of it (the post-stage's pair and its wiring on ``vo``, and 4.3 fF of the offset loop's wiring on
+``in``). The power-down switches had taken it from 4.01 GHz (design notes, Power-down). ``g5`` costs
+the most bandwidth for each fF, and the design notes list what was tried to cut it and how the input stage was resized for margin.

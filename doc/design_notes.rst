@@ -96,8 +96,12 @@ Hazards noted
 - The input node sits at 0.38 V at tt since M1 was widened, so M_C, which sinks from it, keeps only
   54.0 mV of margin at the crossing ff_hot_low with 250 uA of photocurrent (``make crossings``).
 - I_C settles at 102 uA at tt (``op_point``, extracted core) while the loop's balance point is about
-  120 uA. The replica's I_C0/4 sink and the main-to-replica ratio do not track exactly, which costs a
-  small systematic offset.
+  120 uA. Most of the difference is the vbl branch of the bias, which gives 85 % of its design
+  current at tt (see Bias mirror ratio), so the replica's I_C0/4 sink is short by as much.
+- With ``in`` held at 0.40 V, the start-up switch of the offset loop takes over below about 45 uA of
+  correction current at tt (bench ``loop_offset`` of the offset loop's own configuration), so the
+  bottom of the 20 to 480 uA correction range is not reached there. The offset rows over 30 seeds
+  are met, so no sample needed it. The detector (XSU1 against XSU2) was not changed.
 
 OTA output side out of saturation under light
 ----------------------------------------------
@@ -468,3 +472,64 @@ a corner and ``pd`` 4 s. The faults check is set by the two model faults: each r
 at its four corners two at a time (77 to 153 s a corner) and took 282 and 289 s, while the new
 fault ``rb_switch_left_out``, layout build included, took 19 s. Why the model faults took longer
 than before was not looked into.
+
+Drawn blocks
+------------
+
+The post-stage, the offset loop and the bias were drawn after the core, each with its own
+configuration (DRC, LVS, extraction and one row on the block alone).
+
+The first whole run with all four blocks extracted took three to four times as long in its
+transients as the run before: ``eye_l`` took 247 s at tt against 60 s, ``prbs_h`` 214 s against 94 s
+and ``model`` 406 s against 152 s (``signoff sim`` of every bench at tt, eight runs side by side).
+Magic writes every finger as a device of its own, so the IP went from 136 transistor instances (the extracted core and the three schematics)
+to 413, of which M_P alone has 160. ``make netlists`` now extracts each block with ``signoff
+extract`` and writes its parallel fingers as one instance with ``m``, summing their junction areas
+(``layout/merge_units.py``), and ``signoff/okarange_tia.toml`` simulates those netlists, which signoff
+matches against the schematics. The kit scales each instance's threshold mismatch with 1/sqrt(m w l),
+so a merged device draws the mismatch of its whole area. The eye_l run alone at tt took 150 s as
+extracted and 38 s merged, with the opening at 99.92 and 99.92 % and the mid-band transimpedance at
+192.83 and 192.85 ohm. The block configurations still simulate Magic's own netlists.
+
+The first whole run with the merged netlists failed the model bench at ff_cold: in one of the 30
+mismatch samples (seed 29) ngspice reported a singular matrix at the node between the two 18.5 um
+units of the vr filter resistor, and the command benches failed a run on that message. The operating
+point then converged through gmin stepping, as every operating point of these decks does after its
+first Newton attempt. The same deck with the resistor as one 37 um unit gave no warning, so the
+filter resistor was redrawn as one straight unit, and the bridge that joined the vss rings below it
+was split around it. The next whole run failed the same way at ss_hot (seed 10), at a node between
+two units of the 50 um delay resistor, which stays three units because one would not fit the block's
+height. The message marks a Newton step, not a circuit fault, so the command benches now fail a
+singular matrix only where no gmin or source stepping completes after it. A node held by capacitors
+alone still fails them, as ngspice then reports failed stepping and a transient operating point
+(pytest cases in tests/test_rgc.py, one of them an ngspice run of such a node).
+
+The bias block's row first held each of the three output currents to 10 % of its ratio to the
+reference. vbn and vbs met it (at most 4.7 %, ss_cold), but the vbl branch gave 14.8 % (tt), 29.7 %
+(ss_cold) and 5.5 % (ff_cold) less than a fifth of ibias, on the schematic and extracted alike. Two
+effects add up. XMB1 is one finger of 1 um against the reference's 5 um finger, and in this kit the
+narrow finger carries about 22 % less than a fifth at the same VGS (33 % at ss_cold). With L = 0.5 um,
+XMB1's drain at 0.67 V against the diode's 0.41 V also raises its current by about 12 % at ff_cold.
+Two trials on the schematic:
+
+================================================  ========  ========  ========
+vbl error against a fifth of ibias                tt        ss_cold   ff_cold
+================================================  ========  ========  ========
+as drawn (XMB1 1 um, PMOS 1:1)                    -14.8 %   -29.7 %   -5.5 %
+XMB1 one 5 um finger, PMOS mirror 5:1             +3.8 %    -5.3 %    +12.3 %
+XMB1 2.5 um, PMOS mirror 5:2                      -3.9 %    -15.3 %   +3.7 %
+================================================  ========  ========  ========
+
+Neither meets 10 % at all three corners, and each changes the replica's sink and the OTA tail, so
+the loop's operating point, which every row of the IP was signed off with. The circuit was kept,
+the row on vbn and vbs (sink_bias, 10 %) gates the block, and vbl is a stretch row (vbl_ratio),
+listed in ``signoff/pending``. A branch whose sink has the reference's finger and the same drain
+voltage (a cascode, or a diode load at the reference's VGS) would remove both effects.
+
+The post-stage alone runs about 11 % slower extracted than as a schematic (7.74 against 8.74 GHz at
+tt into 50 fF a side, bench ``ac_post``). About half is wiring and half the drawn junctions. Two
+choices keep its outputs light: the pair's contacts cover 30 % of each finger, and the two outn units
+join on metal4 above the pair, so that no outn track runs past the outp units. That took outp and
+outn from about 12 fF to 6 fF of wiring. The offset loop adds 4.3 fF to ``in`` and 0.3 fF to each
+output, because the rhigh of the output low-pass sits next to the port.
+

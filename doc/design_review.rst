@@ -8,8 +8,7 @@ checked by simulation. Cases B1 to B7 came from a reading of the first build, an
 reading of the layout and model plan. Cases P1 to P7 came from runs and readings of the signed-off
 front end, and D1 to D5 from a reading of the plan beyond the specification. Cases F1 to F5 came
 from a reading and a clean-clone run of the supply and margin work. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
-this revision, with ``tia_core`` extracted from its layout and the other blocks on the schematic,
-unless another run is named.
+this revision, with all four blocks extracted from their layouts, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +249,12 @@ unless another run is named.
      - The datasheet gave only the drawn core's area, while the capacitors of the other blocks are
        about ten times larger.
      - medium
-     - The post-stage, the offset loop and the bias are to be drawn, each with its area.
-     - Not built yet. ``signoff/pending`` lists the three cells as not drawn.
+     - The post-stage, the offset loop and the bias are drawn, each with its own configuration, and
+       the datasheet gives each block's area, the sum and the capacitors' share.
+     - ``signoff run`` of signoff/poststage.toml, offset_loop.toml and bias.toml (DRC, LVS, one row
+       each): 6660, 24659 and 3343 um^2. With the core's 2421 um^2 that is 37083 um^2, of which the
+       cap_cmim plates take 56 %. Every row of ``signoff/okarange_tia.toml`` simulates the four
+       blocks extracted.
    * - P6
      - signoff's table says "met on the schematic" for rows whose bench simulates the extracted
        core, which misleads a reader of the table alone.

@@ -8,9 +8,13 @@ import sys
 from okarange.netlist import Circuit, NetlistError, read_file, read_text
 
 BLOCKS = ("tia_core", "poststage", "offset_loop", "bias")
-FAILURES = re.compile(r"^\s*error\b|doanalyses|simulation\(s\) aborted|singular matrix|"
+FAILURES = re.compile(r"^\s*error\b|doanalyses|simulation\(s\) aborted|"
                       r"iteration limit|timestep too small|no convergence|"
                       r"source stepping failed|transient op", re.M | re.I)
+# A singular matrix passes only where gmin or source stepping then completes the operating point.
+SINGULAR = re.compile(r"singular matrix", re.I)
+STEPPING = re.compile(r"singular matrix|^note: starting .*stepping|gmin stepping failed|^\s*$", re.I)
+STEPPED = re.compile(r"^note: .*stepping completed", re.I)
 PROBE_LINE = re.compile(r"^probe\b", re.M)
 
 
@@ -94,6 +98,15 @@ def check_log(text, log):
     if match:
         line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
         raise BenchError(f"ngspice failed ({line.strip()!r}), see {log}")
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if not SINGULAR.search(line):
+            continue
+        rest = lines[number + 1:]
+        follow = next((later for later in rest if not STEPPING.search(later)), "")
+        if not STEPPED.search(follow):
+            raise BenchError(f"ngspice failed ({line.strip()!r} and no stepping completed "
+                             f"after it), see {log}")
 
 
 def run_ngspice(deck, run_dir, name, root):

@@ -16,6 +16,7 @@ from okarange.rawfile import read_raw
 from okarange.record import RecordError, number
 from okarange.supply import RIPPLE_V, band_peak, input_referred_a
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 # the condition of the power-down rows' second run, as signoff writes it beside the corner
 HOT_SUPPLY = "temp=85 vdd=1.26"
@@ -23,6 +24,10 @@ FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADROOM_LINE = re.compile(r"^# range (\w), (\d+) uA, (\S+) (.+?) \(([^)]*)\): VDS ([-\d.]+) V, "
                            r"VDS,sat ([-\d.]+) V$")
 COMMAND_BENCHES = ("headroom", "rgc", "model", "prbs_h", "prbs_l")
+BLOCKS = ("tia_core", "poststage", "offset_loop", "bias")
+EXTRACTED = "extracted IP"
+CAP_LINE = re.compile(r"^X\S+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s+m=(\d+))?",
+                      re.IGNORECASE)
 SUPPLY_BANDS = (("100 kHz to 100 MHz", 100e3, 100e6), ("100 MHz to 2 GHz", 100e6, 2e9))
 SUPPLY_RANGES = (("H", "1", "ac_h"), ("L", "0", "ac_l"))
 TABLE = "\0"
@@ -40,7 +45,7 @@ def progress(message):
 class Run:
     """Figures of one whole sign-off run, read from its folder."""
 
-    def __init__(self, folder, core_folder, bond_folder):
+    def __init__(self, folder, blocks_folder, bond_folder):
         self.folder = folder
         self.spec = os.path.join(folder, "spec")
         report_path = os.path.join(folder, "report.json")
@@ -48,8 +53,9 @@ class Run:
         self.finished = datetime.datetime.fromtimestamp(os.path.getmtime(report_path),
                                                         datetime.timezone.utc)
         self.rows = read_values(os.path.join(self.spec, "values.csv"))
-        self.core_folder = core_folder
-        self.core = read_json(os.path.join(core_folder, "report.json"))
+        self.blocks_folder = blocks_folder
+        self.blocks = {block: read_json(os.path.join(blocks_folder, block, "report.json"))
+                       for block in BLOCKS}
         self.bond_folder = bond_folder
         self.bond_spec = os.path.join(bond_folder, "spec")
 
@@ -266,13 +272,13 @@ def write(run, path, pictures):
     # performance
     lines += ["Performance", "-----------", "",
               f"Every figure below comes from {source}. That run simulates the top level with "
-              "``tia_core`` extracted from its layout and the other blocks from their schematics, "
-              "with estimated wire loads between blocks. Min and max are taken over the four "
+              "all four blocks extracted from their layouts and estimated wire loads between "
+              "blocks. Min and max are taken over the four "
               "corners tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and "
               "ff_cold (1.26 V, -20 C), with nominal devices unless mismatch is named, and typ is "
               "tt. The source column says which bench printed the figure. The model's own "
               "figures follow in a section of their own.", ""]
-    extracted = "extracted core"
+    extracted = EXTRACTED
     rows = [
         span_row("transimpedance at 100 MHz", "H", run.at_corners("zt_h"), 1, "dBohm",
                  ">= 46", f"{extracted}, ac_h"),
@@ -367,7 +373,7 @@ def write(run, path, pictures):
               "Each device meant to be saturated keeps VDS - VDS,sat above the limit of 50 mV. "
               "The table gives the least margin of each device over both ranges, 0 and 250 uA of "
               "DC photocurrent and the four corners, from the headroom bench of the same run "
-              "(extracted core).", ""]
+              f"({EXTRACTED}).", ""]
     rows = [[block, label, fixed(margin, 1), where]
             for (block, label), (margin, where, _, _) in sorted(run.headroom().items(),
                                                                 key=lambda item: item[1][0])]
@@ -377,26 +383,71 @@ def write(run, path, pictures):
     lines += model_section(run, pictures)
 
     # layout
-    core_finished = datetime.datetime.fromtimestamp(
-        os.path.getmtime(os.path.join(run.core_folder, "report.json")), datetime.timezone.utc)
-    area = run.core["figures"].get("tia_core.area_um2")
-    wiring = run.core["figures"].get("tia_core.wiring_fF")
-    if area is None or wiring is None:
-        raise DatasheetError("the drawn core's report gives no area or wiring capacitance")
-    lines += ["Layout", "------", "",
-              f"The drawn core holds the input stage, its replica and both loads. Its area is "
-              f"{area:.0f} um^2 and its extracted wiring adds {wiring:.1f} fF (``signoff run "
-              f"signoff/tia_core.toml`` that finished on {core_finished:%Y-%m-%d %H:%M UTC}, "
-              f"verdict {run.core.get('verdict', 'unknown')}, which also checks DRC and LVS). "
-              "The area is reported "
-              "only. Each matched group is one row of seven equal units, a dummy at each end and "
-              "the replica at the centre, so a linear gradient along the row cancels between "
-              "main and replica.", "",
-              f".. image:: {pictures['layout']}", ""]
+    lines += layout_section(run, pictures)
 
     with open(path, "w") as stream:
         stream.write("\n".join(wrapped(lines)) + "\n")
     progress(f"wrote {path}")
+
+
+BLOCK_ROLES = {
+    "tia_core": "input stage, replica and both loads",
+    "poststage": "reference filter, pair, loads and tail",
+    "offset_loop": "output low-pass, OTA, integrator, M_P and the correction mirror",
+    "bias": "reference diode, vbl branch and the sink's gate filter",
+}
+
+
+def capacitor_area(schematic):
+    # cap_cmim plate area of one block, w times l times m, from its schematic
+    total = 0.0
+    for line in read_lines(schematic):
+        match = CAP_LINE.match(line)
+        if match:
+            total += float(match.group(1)) * float(match.group(2)) * int(match.group(3) or 1)
+    return total
+
+
+def layout_section(run, pictures):
+    rows = []
+    areas = []
+    plates = []
+    runs = []
+    for block in BLOCKS:
+        report = run.blocks[block]
+        area = report["figures"].get(f"{block}.area_um2")
+        wiring = report["figures"].get(f"{block}.wiring_fF")
+        if area is None or wiring is None:
+            raise DatasheetError(f"the report of {block} gives no area or wiring capacitance")
+        plate = capacitor_area(os.path.join(ROOT, "spice", f"{block}.spice"))
+        finished = datetime.datetime.fromtimestamp(
+            os.path.getmtime(os.path.join(run.blocks_folder, block, "report.json")),
+            datetime.timezone.utc)
+        areas.append(area)
+        plates.append(plate)
+        runs.append(f"``signoff run signoff/{block}.toml`` ({finished:%Y-%m-%d %H:%M UTC}, "
+                    f"{report.get('verdict', 'unknown')})")
+        rows.append([block, BLOCK_ROLES[block], f"{area:.0f}", f"{plate:.0f}",
+                     f"{100 * plate / area:.0f}", f"{wiring:.1f}"])
+    total, plate_total = sum(areas), sum(plates)
+    rows.append(["sum", "", f"{total:.0f}", f"{plate_total:.0f}",
+                 f"{100 * plate_total / total:.0f}", ""])
+    lines = ["Layout", "------", "",
+             f"Every block is drawn. Together they take {total:.0f} um^2, and the cap_cmim plates "
+             f"take {100 * plate_total / total:.0f} % of it. The IP is not assembled yet, so the "
+             "sum holds no wiring between blocks and no space around them. Each area and wiring "
+             "capacitance comes from the block's own sign-off run, which also checks DRC and "
+             f"LVS: {', '.join(runs)}. The plate area is w times l of every cap_cmim in the "
+             "block's schematic.", ""]
+    lines += table(("block", "contents", "area, um^2", "cap_cmim plates, um^2", "share, %",
+                    "extracted wiring, fF"), rows)
+    lines += ["The matched groups of the core are rows of seven equal units, a dummy at each end "
+              "and the replica at the centre, so a linear gradient along the row cancels between "
+              "main and replica. The post-stage pair is a common-centroid row of fingers, and the "
+              "OTA's pair and mirror are common-centroid, each with dummies.", ""]
+    for block in BLOCKS:
+        lines += [f".. image:: {pictures['layout'].format(block=block)}", ""]
+    return lines
 
 
 def wrapped(lines):
@@ -441,14 +492,14 @@ def supply_section(run, pictures):
     lines = ["Supply rejection", "----------------", "",
              "The gain from a ripple on vdd to outp - outn is taken with an AC source on vdd alone, "
              "the photocurrent (50 uA) and the reference fed from a quiet supply of their own "
-             "(bench supply, extracted core). The limits are the project's own.", ""]
+             f"(bench supply, {EXTRACTED}). The limits are the project's own.", ""]
     rows = []
     for name, (span, _, _), limit in (("lf_db", SUPPLY_BANDS[0], "<= -20"),
                                       ("hf_db", SUPPLY_BANDS[1], "<= -6 (stretch)")):
         for index, (range_name, _, _) in enumerate(SUPPLY_RANGES):
             for bench, spec, source, row_limit in (
-                    ("supply", run.spec, "extracted core, supply", limit),
-                    ("supply_bond", run.bond_spec, "extracted core, supply_bond", "")):
+                    ("supply", run.spec, f"{EXTRACTED}, supply", limit),
+                    ("supply_bond", run.bond_spec, f"{EXTRACTED}, supply_bond", "")):
                 values = []
                 for corner in CORNERS:
                     printed = run.printed(bench, corner, name, spec)
@@ -493,7 +544,7 @@ def supply_section(run, pictures):
                     frequency, current = supply_currents(run, corner, level, ac_bench, spec, bench)
                     values.append(1e6 * band_peak(frequency, current, low, high)[0])
                 rows.append(span_row(f"largest input current, {band}{wire}", range_name, values,
-                                     2, "uA", "", f"extracted core, {bench} and {ac_bench}"))
+                                     2, "uA", "", f"{EXTRACTED}, {bench} and {ac_bench}"))
     lines += table(("figure", "range", "min", "typ", "max", "unit", "limit", "source"), rows)
     lines += [f".. image:: {pictures['supply']}", "",
               "Gain from vdd to outp - outn at the four corners, with the limit from 100 kHz to "
@@ -546,7 +597,7 @@ def offset_section(run):
 
 
 def power_down_section(run):
-    extracted = "extracted core"
+    extracted = EXTRACTED
     current = run.at_corners("pd_current", max)
     hot = run.at_hot_supply("pd_current_hot")
     outputs = run.at_corners("pd_outputs", max)
@@ -589,7 +640,7 @@ def model_section(run, pictures):
     lines = ["Behavioural model", "-----------------", "",
              "The model bench fits, for each range, ``Z(s) = Z0 (1 + s/w_z) / (1 + s/(Q w_p) + "
              "s^2/w_p^2)`` times a second-order high-pass for the offset loop to the .ac of the "
-             "top level at each corner, with the core extracted. Z0 is the magnitude of Z at 100 MHz. The "
+             "top level at each corner, with every block extracted. Z0 is the magnitude of Z at 100 MHz. The "
              "high-pass is fitted below 10 MHz and the poles and zero from 10 MHz to 1.5 times the "
              "-3 dB frequency. The model also holds the noise from .noise, the offset over 30 "
              "seeds and a compression curve from a DC sweep of photocurrent with the loop held. "
@@ -640,17 +691,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.datasheet",
                                      description="Write the datasheet from a whole sign-off run.")
     parser.add_argument("run", help="folder of the whole signoff run of okarange_tia")
-    parser.add_argument("--core", default="build/signoff/tia_core",
-                        help="folder of the signoff run of tia_core")
+    parser.add_argument("--blocks", default="build/signoff",
+                        help="folder holding the signoff run of each drawn block")
     parser.add_argument("--bond", default="build/signoff/supply_bond",
                         help="folder of the signoff sim run of supply_bond")
     parser.add_argument("--out", default="doc/datasheet.rst", help="page to write")
     args = parser.parse_args(argv)
     pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
-                "layout": "tia_core_layout.png", "sensitivity": "model_sensitivity.png",
+                "layout": "{block}_layout.png", "sensitivity": "model_sensitivity.png",
                 "supply": "supply_rejection.png", "supply_input": "supply_input.png"}
     try:
-        run = Run(args.run, args.core, args.bond)
+        run = Run(args.run, args.blocks, args.bond)
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "
                  f"{sum(len(values) for values in run.rows.values())} values")
         write(run, args.out, pictures)

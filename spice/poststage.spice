@@ -66,9 +66,4 @@ XMTS tail pdb tailm vss sg13_lv_nmos w=80u l=0.13u ng=8
 * minimum inverter, it drives only the tail switch
 XPDN pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XPDP pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* wire loads
-* estimated routing to the next stage
-XCWOP outp vss cparasitic c=6f
-XCWON outn vss cparasitic c=6f
 .ends poststage

@@ -10,7 +10,7 @@ XLOOP vdd vss outpl outnl vbl vbn pd in offset_loop
 XBIAS vdd vss ibias pd vbn vbs vbl bias
 
 * wire loads between blocks
-* estimated routing, kept when the core is drawn
+* estimated routing, kept while the blocks are drawn apart
 XCWVO vo vss cparasitic c=10f
 XCWVR vr vss cparasitic c=5f
 XCWIN in vss cparasitic c=5f
@@ -19,6 +19,9 @@ XCWVBS vbs vss cparasitic c=5f
 XCWVBL vbl vss cparasitic c=5f
 XCWRNG rng_h vss cparasitic c=10f
 XCWPD pd vss cparasitic c=10f
+* routing from the post-stage to the next stage
+XCWOP outp vss cparasitic c=6f
+XCWON outn vss cparasitic c=6f
 .ends tia_chain
 
 * loops closed

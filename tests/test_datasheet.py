@@ -4,7 +4,8 @@ import json
 
 import pytest
 
-from okarange.datasheet import CORNERS, DatasheetError, Run
+from okarange.datasheet import (BLOCKS, CORNERS, DatasheetError, Run, capacitor_area,
+                                layout_section)
 
 HEADROOM = """\
 headroom: 2 units of 2 devices in 4 netlists
@@ -19,14 +20,15 @@ def make_run(folder, margins, values="row,where,value,unit,netlist\n"):
     (folder / "spec").mkdir(parents=True)
     (folder / "report.json").write_text(json.dumps({"verdict": "PASS"}))
     (folder / "spec" / "values.csv").write_text(values)
-    core = folder / "core"
-    core.mkdir()
-    (core / "report.json").write_text(json.dumps({"figures": {}}))
+    blocks = folder / "blocks"
+    for block in BLOCKS:
+        (blocks / block).mkdir(parents=True)
+        (blocks / block / "report.json").write_text(json.dumps({"figures": {}}))
     for corner, (first, second) in zip(CORNERS, margins):
         log = folder / "spec" / "headroom" / corner / "command.log"
         log.parent.mkdir(parents=True)
         log.write_text(HEADROOM.format(first=first, second=second))
-    return Run(str(folder), str(core), str(folder / "bond"))
+    return Run(str(folder), str(blocks), str(folder / "bond"))
 
 
 @pytest.mark.parametrize("margins, least, where", [
@@ -84,3 +86,32 @@ def test_hot_supply_needs_every_corner(tmp_path):
     run = make_run(tmp_path, [(90, 90)] * 4, values)
     with pytest.raises(DatasheetError, match="tt"):
         run.at_hot_supply("pd_current")
+
+
+def test_capacitor_area_counts_every_plate(tmp_path):
+    schematic = tmp_path / "block.spice"
+    schematic.write_text("* Block\n.subckt block a b vss\n"
+                         "XC1 a vss cap_cmim w=10u l=20u\n"
+                         "XC2 b vss cap_cmim w=5u l=5u m=4\n"
+                         "XR1 a b vss rhigh w=0.5u l=20u b=0 m=1\n"
+                         "* XC3 a vss cap_cmim w=50u l=50u\n.ends block\n")
+    assert capacitor_area(str(schematic)) == pytest.approx(300.0)
+
+
+def test_layout_section_sums_the_blocks(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    for index, block in enumerate(BLOCKS):
+        figures = {f"{block}.area_um2": 1000.0 * (index + 1), f"{block}.wiring_fF": 10.0}
+        report = tmp_path / "blocks" / block / "report.json"
+        report.write_text(json.dumps({"verdict": "PASS", "figures": figures}))
+    run = Run(run.folder, run.blocks_folder, run.bond_folder)
+    text = "\n".join(layout_section(run, {"layout": "{block}_layout.png"}))
+    print(text)
+    assert "Together they take 10000 um^2" in text
+    assert text.count(".. image::") == len(BLOCKS)
+
+
+def test_layout_section_needs_every_area(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    with pytest.raises(DatasheetError, match="area"):
+        layout_section(run, {"layout": "{block}_layout.png"})

@@ -98,6 +98,33 @@ def test_ngspice_failure_messages(log):
         check_log("Circuit: x\n" + log + "\n", "run.log")
 
 
+SOLVED = ("Warning: singular matrix:  check node xdut.x1.n\n\nNote: Starting dynamic gmin stepping\n"
+          "Note: Dynamic gmin stepping completed\n")
+
+
+def test_a_singular_matrix_solved_by_stepping_passes():
+    check_log("Circuit: x\nprobe h.vos 0.003\n" + SOLVED, "run.log")
+
+
+@pytest.mark.parametrize("log", [
+    "Warning: singular matrix:  check node n\nNote: Starting dynamic gmin stepping\n"
+    "Warning: singular matrix:  check node n\nWarning: Dynamic gmin stepping failed\n",
+    "Warning: singular matrix:  check node n\nNo. of Data Rows : 1\n" + SOLVED,
+    SOLVED + "Warning: singular matrix:  check node m\n",
+])
+def test_a_singular_matrix_left_unsolved_fails(log):
+    with pytest.raises(BenchError, match="singular matrix"):
+        check_log("Circuit: x\n" + log, "run.log")
+
+
+def test_a_node_held_by_capacitors_fails(tmp_path):
+    print("an operating point with a node held only by capacitors fails the run")
+    deck = ("capacitor node\nV1 a 0 1.2\nR1 a b 1k\nR2 b 0 1k\nC1 b c 1p\nC2 c 0 1p\n"
+            ".control\nop\nprint v(c)\n.endc\n.end\n")
+    with pytest.raises(BenchError, match="ngspice failed"):
+        run_ngspice(deck, str(tmp_path), "capacitor_node", str(tmp_path))
+
+
 def test_failed_ngspice_run_raises(tmp_path):
     print("a deck that probes a device that is not there fails the run")
     deck = "probe\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet x = @m1[gm]\n.endc\n.end\n"

@@ -22,63 +22,74 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
 
 ## Status
 
-Every block is a transistor schematic, and `tia_core` (the input stage, its replica and both loads) is drawn. The whole chain works at all four corners, and every binding row is met with the core extracted from its layout. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection, a margin over each main limit, and a power-down mode: with `pd` high the IP draws under 2 uA from its vdd pin, even at 85 C and 1.26 V, keeps a path to vss for the light and wakes up in microseconds. The IP has no logic: `rng_h` and `pd` drive switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
+Every block is a transistor schematic and is drawn: `tia_core` (the input stage, its replica and both loads), the post-stage, the offset loop and the bias. The whole chain works at all four corners, and every row is met with all four blocks extracted from their layouts. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection, a margin over each main limit, and a power-down mode: with `pd` high the IP draws under 2 uA from its vdd pin, even at 85 C and 1.26 V, keeps a path to vss for the light and wakes up in microseconds. The IP has no logic: `rng_h` and `pd` drive switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for both configurations, `signoff/tia_core.toml` (the drawn core) and `signoff/okarange_tia.toml` (the whole front end). Three stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the drawn post-stage, offset loop and bias, the assembled macro, and the limiting amplifier with the lane that joins it to the front end.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for all five configurations: one for each drawn block (`signoff/tia_core.toml`, `poststage.toml`, `offset_loop.toml` and `bias.toml`) and `signoff/okarange_tia.toml` (the whole front end). Four stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the assembled macro, and the limiting amplifier with the lane that joins it to the front end.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision (the same run as the datasheet's). Every row simulates `tia_core` as the netlist extracted from its layout, and the post-stage, offset loop and bias as schematics with estimated wire loads. signoff's own table writes "met on the schematic" for these rows, because some blocks are schematics, although the core in them is extracted. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds. The model rows judge the model that the bench `model` fits to the same transistors at each corner.
+The figures below come from the whole `signoff run signoff/okarange_tia.toml` of this revision (the same run as the datasheet's). Every row simulates all four blocks as the netlists extracted from their layouts (`make netlists`), with estimated wire loads between the blocks only. signoff's own table writes "on the schematic" for rows of this kind of configuration, although every block in them is extracted. Each figure is the worst of the four corners (tt, ss_cold, ss_hot, ff_cold) unless a corner is named. Mismatch rows use 30 fixed seeds. The model rows judge the model that the bench `model` fits to the same transistors at each corner.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
-| bandwidth, range H | >= 2.0 GHz | 2.79 GHz | ss_hot | met |
+| transimpedance, range H | >= 46 dBohm | 50.4 dBohm | ff_cold | met |
+| bandwidth, range H | >= 2.0 GHz | 2.69 GHz | ss_hot | met |
 | transimpedance, range L | >= 40 dBohm | 44.8 dBohm | ff_cold | met |
-| bandwidth, range L | >= 3.5 GHz | 3.99 GHz | ss_hot | met |
+| bandwidth, range L | >= 3.5 GHz | 3.92 GHz | ss_hot | met |
 | input-referred noise, 10 MHz to 2 GHz, range H (.noise) | <= 1.6 uA rms | 0.95 uA rms | ss_hot | met |
-| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 97.1 % | ss_hot | met |
-| output offset, range H, mean and 3 sigma | within 15 mV | 9.0 mV | ff_cold | met |
-| output offset, range L, mean and 3 sigma | within 15 mV | 10.5 mV | ss_cold | met |
+| vertical eye, range L, 5 Gb/s, 100 uA pp | >= 60 % | 97.2 % | ss_hot | met |
+| output offset, range H, mean and 3 sigma | within 15 mV | -10.8 mV | ss_cold | met |
+| output offset, range L, mean and 3 sigma | within 15 mV | -11.1 mV | ss_cold | met |
 | saturation margin of every biased device, 0 and 250 uA | >= 50 mV | 72.0 mV | ss_hot | met |
 | supply power, range L, idle | <= 9 mW | 4.37 mW | tt | met |
 | bit errors, range H, 2.5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
 | bit errors, range L, 5 Gb/s, 10, 100 and 500 uA pp | 0 | 0 | all corners | met |
-| booster loop phase margin | >= 45 deg | 73.3 deg | ff_cold | met |
-| DC-offset loop phase margin | >= 60 deg | 79.3 deg | ss_cold | met |
+| booster loop phase margin | >= 45 deg | 73.6 deg | ff_cold | met |
+| DC-offset loop phase margin | >= 60 deg | 79.1 deg | ss_cold | met |
 | DC-offset loop low corner | <= 1 MHz | 0.21 MHz | ff_cold | met |
-| start-up, both ranges | <= 20 us | 4.3 us | ss_hot | met |
-| model against transistors, range L bandwidth | <= 10 % | 3.8 % | ff_cold | met |
-| model transimpedance, range H | >= 46 dBohm | 50.5 dBohm | ff_cold | met |
-| model bandwidth, range H | >= 2.0 GHz | 2.71 GHz | ss_hot | met |
+| start-up, both ranges | <= 20 us | 4.4 us | ss_cold | met |
+| model against transistors, range L bandwidth | <= 10 % | 4.4 % | ff_cold | met |
+| model transimpedance, range H | >= 46 dBohm | 50.4 dBohm | ff_cold | met |
+| model bandwidth, range H | >= 2.0 GHz | 2.62 GHz | ss_hot | met |
 | model transimpedance, range L | >= 40 dBohm | 44.8 dBohm | ff_cold | met |
-| model bandwidth, range L | >= 3.5 GHz | 3.90 GHz | ss_hot | met |
-| supply gain, vdd to outp - outn, 100 kHz to 100 MHz (project) | <= -20 dB | -23.8 dB | ss_cold | met |
-| transimpedance margin, range H (project) | >= 49 dBohm | 50.5 dBohm | ff_cold | met |
-| bandwidth margin, range H (project) | >= 2.2 GHz | 2.79 GHz | ss_hot | met |
+| model bandwidth, range L | >= 3.5 GHz | 3.83 GHz | ss_hot | met |
+| supply gain, vdd to outp - outn, 100 kHz to 100 MHz (project) | <= -20 dB | -23.9 dB | ss_cold | met |
+| transimpedance margin, range H (project) | >= 49 dBohm | 50.4 dBohm | ff_cold | met |
+| bandwidth margin, range H (project) | >= 2.2 GHz | 2.69 GHz | ss_hot | met |
 | transimpedance margin, range L (project) | >= 43 dBohm | 44.8 dBohm | ff_cold | met |
-| bandwidth margin, range L (project) | >= 3.85 GHz | 3.99 GHz | ss_hot | met |
+| bandwidth margin, range L (project) | >= 3.85 GHz | 3.92 GHz | ss_hot | met |
 | noise margin, range H (project) | <= 1.2 uA rms | 0.95 uA rms | ss_hot | met |
 | power margin, range L, every corner (project) | <= 6 mW | 5.10 mW | ff_cold | met |
 | current into vdd with pd high, both ranges, 0 and 250 uA (project) | <= 2 uA | 0.32 uA | ff_cold | met |
 | the same with each corner's process at 85 C and 1.26 V (project) | <= 2 uA | 1.75 uA | ff_cold process | met |
 | `in` with pd high and 0 to 500 uA of light (project) | within vss - 0.1 V and vdd + 0.1 V | 65 mV at most | ss_hot | met |
 | abs(outp - outn) with pd high, also at 85 C and 1.26 V (project) | <= 15 mV | under 0.001 mV | all | met |
-| wake-up from power-down, both ranges, 0 and 250 uA (project) | <= 20 us | 7.1 us | ss_hot | met |
-| supply gain, 100 MHz to 2 GHz (stretch) | <= -6 dB | -16.9 dB | tt | met |
-| peaking, range H (stretch) | <= 1 dB | 0.76 dB | tt, mismatch | met |
-| peaking, range L (stretch) | <= 1 dB | 0.60 dB | tt, mismatch | met |
+| wake-up from power-down, both ranges, 0 and 250 uA (project) | <= 20 us | 7.2 us | ss_hot | met |
+| supply gain, 100 MHz to 2 GHz (stretch) | <= -6 dB | -15.1 dB | tt | met |
+| peaking, range H (stretch) | <= 1 dB | 0.75 dB | tt, mismatch | met |
+| peaking, range L (stretch) | <= 1 dB | 0.49 dB | tt, mismatch | met |
 | settling after a range change (stretch) | <= 1 us | 29 ns | ss_cold | met |
-| R_in at the band edge (stretch) | <= 60 ohm | 77.8 ohm (H), 94.7 ohm (L) | ss_hot | missed |
-| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 13 of 30 samples | missed |
+| R_in at the band edge (stretch) | <= 60 ohm | 75.6 ohm (H), 93.5 ohm (L) | ss_hot | missed |
+| bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 19 of 30 samples | missed |
 
-The drawn core passes DRC and LVS in `signoff run signoff/tia_core.toml`, which also holds every saturated device of the core to 50 mV with the post-stage as its load (163.2 mV or more at tt, ss_cold and ff_cold). It measures 34.6 um by 70.1 um (2421 um^2, with the two power-down rows at the bottom). Each matched group is a row of seven units, a dummy at each end and the replica at the centre. The picture is written by `make layout-picture`.
+Every block passes DRC and LVS in its own configuration, which also holds one row on the block alone at tt, ss_cold and ff_cold. Together the blocks take 37083 um^2, of which the cap_cmim plates take 56 %. They are not assembled into one macro yet, so the sum holds no wiring between blocks. The pictures are written by `make layout-picture`.
 
-<img src="doc/tia_core_layout.png" alt="layout of tia_core" width="280">
+| block | outline | area | row on the block alone, worst of its three corners |
+|---|---|---|---|
+| tia_core | 34.6 x 70.1 um | 2421 um^2 | saturation margin of the core's devices, 163.2 mV (at least 50 mV) |
+| poststage | 89.2 x 74.7 um | 6660 um^2 | bandwidth into 50 fF a side, 6.88 GHz (at least 6.0 GHz) |
+| offset_loop | 198.5 x 124.3 um | 24659 um^2 | systematic input offset at the 120 uA balance current, 0.26 mV (at most 0.5 mV) |
+| bias | 65.1 x 51.4 um | 3343 um^2 | vbn and vbs load currents against ibias, 4.7 % (at most 10 %) |
 
-The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, extracted core, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The input sits slightly lower because the booster M1 was widened for bandwidth, which lowers its VGS, and the drop across R_B and its power-down switch is kept at 0.3 V or more for booster gain at tt, and 134 mV at ss_cold.
+The bias block's stretch row `vbl_ratio` is missed: its vbl branch gives 5.5 to 29.7 % less than a fifth of the reference (against 10 %), because its 1 um sink finger is mirrored from the reference's 5 um finger at another drain voltage. The IP's rows hold with it, and the offset loop's correction current settles at 102 uA instead of 120 uA at tt (design notes, Bias mirror ratio).
+
+<img src="doc/tia_core_layout.png" alt="layout of tia_core" height="220"> <img src="doc/poststage_layout.png" alt="layout of the post-stage" height="220"> <img src="doc/bias_layout.png" alt="layout of the bias" height="220">
+
+<img src="doc/offset_loop_layout.png" alt="layout of the offset loop" width="560">
+
+The input node and the gate of M5 sit at the levels below (bench `op_point` in `make run`, tt, every block extracted, no photocurrent). The specification asks for an input node near 0.4 V and a gate near 0.9 V. The input sits slightly lower because the booster M1 was widened for bandwidth, which lowers its VGS, and the drop across R_B and its power-down switch is kept at 0.3 V or more for booster gain at tt, and 134 mV at ss_cold.
 
 | node | range H | range L |
 |---|---|---|
@@ -90,8 +101,8 @@ The input node and the gate of M5 sit at the levels below (bench `op_point` in `
 | pin | use |
 |---|---|
 | in | photodiode anode, photocurrent flows into this pin |
-| pd | power-down, CMOS level: vdd powers the IP down, vss runs it. With pd high the IP draws at most 0.32 uA from vdd at the four corners and 1.75 uA with the ff process at 85 C and 1.26 V, keeps sinking the 50 uA reference, holds outp and outn together and lets light of up to 500 uA flow to vss with `in` at 65 mV or less. After pd falls, outp, outn and outp - outn are back within 15 mV in at most 7.1 us (benches pd and wake_up, whole run). |
-| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns, but within 1 mV only after 34 to 1282 ns, which matters at 10 uA pp (range_switch at tt and ss_cold, whole run). |
+| pd | power-down, CMOS level: vdd powers the IP down, vss runs it. With pd high the IP draws at most 0.32 uA from vdd at the four corners and 1.75 uA with the ff process at 85 C and 1.26 V, keeps sinking the 50 uA reference, holds outp and outn together and lets light of up to 500 uA flow to vss with `in` at 65 mV or less. After pd falls, outp, outn and outp - outn are back within 15 mV in at most 7.2 us (benches pd and wake_up, whole run). |
+| rng_h | range select, CMOS level: vdd selects H, vss selects L. Change it out of traffic. The output comes within 15 mV again in 14 to 29 ns, but within 1 mV only after 35 to 1232 ns, which matters at 10 uA pp (range_switch at tt and ss_cold, whole run). |
 | ibias | 50 uA reference current, sunk by the block |
 | outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.8 mV), so the next stage must remove the offset before it slices. |
 | vdd, vss | 1.14 to 1.26 V supply. Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.5 uA of photocurrent in range L, and 9.4 uA through a bond wire of 1 nH and 0.5 ohm (whole run and the datasheet's supply_bond run), so keep the supply quiet or decouple it. |
@@ -101,11 +112,11 @@ The input node and the gate of M5 sit at the levels below (bench `op_point` in `
 The project needs ngspice 45, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the project's machines and judges every figure against the specification's limits. Two commands do all the set-up on a fresh machine:
 
 ```
-make run     # installs the Python packages, draws the core, simulates every bench at tt, prints the results table
-make test    # the CI check: draws the core, pytest, then signoff run on every configuration in signoff/, then the open items
+make run     # installs the Python packages, draws and extracts the blocks, simulates every bench at tt, prints the results table
+make test    # the CI check: draws and extracts the blocks, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make layout` alone writes `build/layout/tia_core.gds` from `layout/tia_core.tcl` in a few seconds. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit 75c55dc with an empty HOME and 8 cores, `.ci/run` took 15.0 minutes and `make run` 5.7 minutes. In that CI run the longest benches at tt were `model` (152 s against its limit of 30 minutes), `prbs_h` (94 s) and `prbs_l` (79 s) against 5 minutes, and `eye_l` (60 s against 30 minutes), read from the start and end times of their logs; over the four corners `prbs_h` took at most 98 s. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
+`make layout` alone writes the four GDS files to `build/layout/` from the scripts in `layout/`, and `make netlists` extracts them for the rows of the whole front end, in about 30 s together. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit 75c55dc with an empty HOME and 8 cores, `.ci/run` took 15.0 minutes and `make run` 5.7 minutes. In that CI run the longest benches at tt were `model` (152 s against its limit of 30 minutes), `prbs_h` (94 s) and `prbs_l` (79 s) against 5 minutes, and `eye_l` (60 s against 30 minutes), read from the start and end times of their logs; over the four corners `prbs_h` took at most 98 s. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
 
 Records too long for CI are make targets that write their results, failures included, to doc/ with the run that made them:
 
@@ -120,9 +131,9 @@ Records too long for CI are make targets that write their results, failures incl
 |---|---|
 | spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias, and tia_top.spice, whose tia_chain joins them |
 | benches/ | ngspice testbenches, one for each figure, and the generated PRBS7 sources |
-| layout/ | the Magic script of the drawn core, the EXTBlock step and the layout picture script |
+| layout/ | the Magic script of each drawn block, the step that adds EXTBlock and nSD, the merge of parallel fingers in the extracted netlists, and the layout picture script |
 | okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the PRBS bench (prbs_bench.py, one ngspice run per amplitude, side by side), the supply ripple referred to the input (supply.py), the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
-| signoff/ | the sign-off configurations (the whole front end, and the drawn core), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the whole front end, and each drawn block), the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | doc/ | design, layout and crossing notes, the review table, the failures met on the way, and the plots |
 
