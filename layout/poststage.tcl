@@ -1,14 +1,7 @@
 # poststage layout
 
 # Geometry helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Wire ends reach 0.15 um past their centre lines, the endcap of a via at the end.
 proc hwire {layer y x0 x1 {width 0.3}} {
@@ -25,21 +18,11 @@ proc vwire {layer x y0 y1 {width 0.3}} {
         [expr {$x + $half}] [expr {max($y0, $y1) + $end}]
 }
 
-proc via {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Stack vias from metal2 to metal4; the metal3 pad is sized for its minimum area.
 proc stack24 {x y} {
     via via2 $x $y
     rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     via via3 $x $y
-}
-
-# Widen the ring's metal1 locally to take a via1
-proc ring_via {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    via via1 $x $y
 }
 
 # Drop a via1 with a metal2 pad of the minimum area
@@ -78,14 +61,6 @@ proc cap_unit {name w x0 y0} {
     dict set row $name [dict create x0 $x0 y0 $y0 width [expr {$w + 1.2}] height [expr {$w + 1.2}]]
 }
 
-proc label_on {name layer x y {port 0}} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    if {$port} {
-        port make
-    }
-}
-
 # Place one MOS unit with its own guard ring
 proc mos_unit {name device w l nf x0 y0} {
     global row
@@ -111,18 +86,9 @@ proc mos_row {name device w l nf x0 y0 count {options {}}} {
         width $width height [expr {$w + 1.18}] nf $nf count $count]
 }
 
-proc row_get {name key} {
-    global row
-    return [dict get $row $name $key]
-}
-
 # Centre of strip k of unit i; the generator calls even strips drains
 proc strip_x {name i k} {
     return [expr {[row_get $name x0] + $i * [row_get $name width] + 0.51 + $k * [row_get $name pitch]}]
-}
-
-proc unit_x {name i} {
-    return [expr {[row_get $name x0] + $i * [row_get $name width]}]
 }
 
 proc right_x {name} {
@@ -133,24 +99,6 @@ proc right_x {name} {
 
 proc top_y {name} {
     return [expr {[row_get $name y0] + [row_get $name height]}]
-}
-
-# Centre of the bottom or top gate strap
-proc strap_y {name side} {
-    set y0 [row_get $name y0]
-    if {$side eq "bottom"} {
-        return [expr {$y0 + 0.365}]
-    }
-    return [expr {$y0 + [row_get $name height] - 0.365}]
-}
-
-# Tie every terminal of a dummy unit to its ring
-proc tie_dummy {name i} {
-    set x [unit_x $name $i]
-    set y0 [row_get $name y0]
-    set middle [expr {$y0 + [row_get $name height] / 2.0}]
-    rect m1 $x [expr {$middle - 0.25}] [expr {$x + [row_get $name width]}] [expr {$middle + 0.25}]
-    rect m1 $x [expr {$y0 + 0.29}] [expr {$x + [row_get $name width]}] [expr {$y0 + 0.45}]
 }
 
 # Grow a gate strap to 0.21 um and drop a via1 on it

@@ -131,7 +131,7 @@ Records too long for CI are make targets that write their results, failures incl
 |---|---|
 | spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias, and tia_top.spice, whose tia_chain joins them |
 | benches/ | ngspice testbenches, one for each figure, and the generated PRBS7 sources |
-| layout/ | the Magic script of each drawn block, the step that adds EXTBlock and nSD, the merge of parallel fingers in the extracted netlists, and the layout picture script |
+| layout/ | the Magic script of each drawn block with the geometry helpers they share, the step that adds EXTBlock and nSD, the merge of parallel fingers in the extracted netlists, and the layout picture script |
 | okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the PRBS bench (prbs_bench.py, one ngspice run per amplitude, side by side), the supply ripple referred to the input (supply.py), the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
 | signoff/ | the sign-off configurations (the whole front end, and each drawn block), the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
