@@ -143,7 +143,7 @@ small systematic part of the output offset.
 The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
 on the extracted blocks, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
 photocurrent with the offset loop settled. The whole run's smallest margin is 72.0 mV, on the
-post-stage tail at ss_hot, range H, behind its power-down switch, and next 72.2 mV on the output side
+post-stage tail at ss_hot, range H, behind its power-down switch, and next 75.9 mV on the output side
 of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B and
 its switch is 134 mV at ss_cold and 304 mV at tt.
 
@@ -296,7 +296,7 @@ configuration with DRC, LVS, extraction and one row on the block alone.
 ==============  ===============  ============  ==========  ====================================
 block           outline          area          wiring      row on the block alone
 ==============  ===============  ============  ==========  ====================================
-tia_core        34.6 x 70.1 um   2421 um^2     227 fF      headroom_core, 163.2 mV or more
+tia_core        34.6 x 70.1 um   2421 um^2     227 fF      headroom_core, 166.8 mV or more
 poststage       89.2 x 74.7 um   6660 um^2     272 fF      post_bw, 6.88 GHz or more
 offset_loop     198.5 x 124.3 um 24659 um^2    1011 fF     loop_offset, 0.26 mV at most
 bias            65.1 x 51.4 um   3343 um^2     33 fF       sink_bias, 4.7 % at most
@@ -345,7 +345,7 @@ extracted netlist.
 
 ``signoff run signoff/tia_core.toml`` ends in SIGNOFF PASS: no DRC error, an LVS match, 226.7 fF of
 extracted wiring, and the project's row ``headroom_core`` (every saturated unit of the core with the
-post-stage and bias as its load and a bench current for the correction) at 163.2 mV or more at tt,
+post-stage and bias as its load and a bench current for the correction) at 166.8 mV or more at tt,
 ss_cold and ff_cold. The core measures 34.6 um by 70.1 um, 2421 um^2, of which the power-down rows
 added 286 um^2 (it was 2135 um^2). The planted fault ``replica_open`` leaves the drain of the M5
 replica unit unconnected and is caught by LVS.

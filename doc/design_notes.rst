@@ -85,7 +85,7 @@ Hazards noted
 -------------
 
 - The OTA input pair has a narrow common-mode window at 1.14 V. The post-stage output sits near
-  0.93 V at the slow corners, and the OTA's output side keeps 72.2 mV of margin at ss_cold with 250 uA
+  0.93 V at the slow corners, and the OTA's output side keeps 75.9 mV of margin at ss_cold with 250 uA
   of photocurrent (whole run of this revision; 84.3 mV before M_P had its power-down switch). A post-stage change that raises its output common
   mode must be checked against it.
 - In the block's own harness, with the first sizing of the OTA, the offset loop's DC gain in range H
@@ -533,3 +533,9 @@ join on metal4 above the pair, so that no outn track runs past the outp units. T
 outn from about 12 fF to 6 fF of wiring. The offset loop adds 4.3 fF to ``in`` and 0.3 fF to each
 output, because the rhigh of the output low-pass sits next to the port.
 
+With the merged netlists the clean-clone ``.ci/run`` of commit a330b54 took 14.7 minutes, against
+17.3 minutes for the last one with the core alone drawn. The spec check of
+``signoff/okarange_tia.toml`` took 456 s and its faults check 256 s (552 and 388 s before). Over the
+four corners ``prbs_h`` took at most 68 s, ``prbs_l`` 73 s and ``model`` 130 s, read from the start
+and end times of their logs. Before, ``prbs_h`` took at most 98 s, and ``prbs_l`` 79 s and ``model``
+152 s at tt. The three block configurations took under 40 s each.

@@ -146,9 +146,9 @@ def write_page(path, command, run, source, data, models, rows, pictures):
     lines += paragraph(
         f"These records come from the behavioural model that the run ``{run.command}`` "
         f"(started on {run.started}, exit status {run.status}) fitted at corner {corner}. Its "
-        f"parameters were read from ``{source}``. The model bench simulated the top level with "
-        "the drawn core extracted and the other blocks on the schematic. You make the records "
-        "with ``make model-records``, which is not part of CI.")
+        f"parameters were read from ``{source}``. The model bench simulated the top level. "
+        + record.netlist_sentence(run, record.drawn_cells(record.read_config(run.options.config)))
+        + " You make the records with ``make model-records``, which is not part of CI.")
     lines += paragraph(
         f"Each record is a segment of {RECORD_BITS} bits driven through the fitted response from "
         "the pattern's mean, then through the compression curve, with Gaussian noise of the "

@@ -287,6 +287,9 @@ def words(names):
 def netlist_sentence(run, drawn):
     if not run.netlists:
         return "signoff did not say which netlists it simulated."
+    if run.netlists == "Configured netlists" and drawn:
+        return (f"{words(drawn)} {'was' if len(drawn) == 1 else 'were'} simulated from the "
+                "netlists that the configuration gives, extracted from the layouts.")
     if not run.netlists.startswith("Schematic of "):
         return f"signoff says: {run.netlists}."
     plain = run.netlists.removeprefix("Schematic of ").split(", ")

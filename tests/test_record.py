@@ -58,6 +58,22 @@ def test_offset_mean_sigma_least_and_greatest(run):
     assert "poststage, offset_loop and bias from their schematics" in prose(page)
 
 
+def test_offset_with_every_block_drawn(run):
+    print("every cell has a layout key, and signoff reports configured netlists")
+    log = run / "offset.log"
+    log.write_text(log.read_text().replace("Schematic of poststage, offset_loop, bias;",
+                                           "Configured netlists;"))
+    config = run / "signoff" / "record.toml"
+    text = config.read_text()
+    for cell in ("poststage", "offset_loop", "bias"):
+        text += f'\n[[cell]]\nname = "{cell}"\nlayout = "build/layout/{cell}.gds"\n'
+    config.write_text(text)
+    done, page = record(run, "offset", "offset.log")
+    assert done.returncode == 0
+    assert ("tia_core, poststage, offset_loop and bias were simulated from the netlists that the "
+            "configuration gives, extracted from the layouts") in prose(page)
+
+
 def test_offset_missing_the_limit_fails(run):
     print("a tighter limit than mean + 3 sigma of offset_h")
     limits = run / "signoff" / "record.limits.toml"

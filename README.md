@@ -78,7 +78,7 @@ Every block passes DRC and LVS in its own configuration, which also holds one ro
 
 | block | outline | area | row on the block alone, worst of its three corners |
 |---|---|---|---|
-| tia_core | 34.6 x 70.1 um | 2421 um^2 | saturation margin of the core's devices, 163.2 mV (at least 50 mV) |
+| tia_core | 34.6 x 70.1 um | 2421 um^2 | saturation margin of the core's devices, 166.8 mV (at least 50 mV) |
 | poststage | 89.2 x 74.7 um | 6660 um^2 | bandwidth into 50 fF a side, 6.88 GHz (at least 6.0 GHz) |
 | offset_loop | 198.5 x 124.3 um | 24659 um^2 | systematic input offset at the 120 uA balance current, 0.26 mV (at most 0.5 mV) |
 | bias | 65.1 x 51.4 um | 3343 um^2 | vbn and vbs load currents against ibias, 4.7 % (at most 10 %) |
@@ -116,7 +116,7 @@ make run     # installs the Python packages, draws and extracts the blocks, simu
 make test    # the CI check: draws and extracts the blocks, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
-`make layout` alone writes the four GDS files to `build/layout/` from the scripts in `layout/`, and `make netlists` extracts them for the rows of the whole front end, in about 30 s together. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit 75c55dc with an empty HOME and 8 cores, `.ci/run` took 15.0 minutes and `make run` 5.7 minutes. In that CI run the longest benches at tt were `model` (152 s against its limit of 30 minutes), `prbs_h` (94 s) and `prbs_l` (79 s) against 5 minutes, and `eye_l` (60 s against 30 minutes), read from the start and end times of their logs; over the four corners `prbs_h` took at most 98 s. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
+`make layout` alone writes the four GDS files to `build/layout/` from the scripts in `layout/`, and `make netlists` extracts them for the rows of the whole front end, in about 30 s together. CI calls `.ci/run`, which installs the system and Python packages and then runs `make test`. On a fresh clone of commit a330b54 with an empty HOME and 8 cores, `.ci/run` took 14.7 minutes and `make run` 5.1 minutes. In that CI run the longest benches over the four corners were `model` (130 s at most, against its limit of 30 minutes), `prbs_l` (73 s) and `prbs_h` (68 s) against 5 minutes, and `eye_l` (44 s against 30 minutes), read from the start and end times of their logs. `prbs_h` and `prbs_l` run their three amplitudes as three ngspice runs side by side, so each stays well inside its limit while the rest of the run keeps every core busy.
 
 Records too long for CI are make targets that write their results, failures included, to doc/ with the run that made them:
 
