@@ -404,7 +404,8 @@ Bias
 The 50 um filter capacitor of ``vbs`` fills the right-hand side. The column beside it holds the two
 NMOS rows D XMB1 D and D XMB0 D, the PMOS row D XMB2 XMB3 D with XMBS beside it, the vbl diode, and the
 rppd and rhigh, one above the other. XMB0 stays one finger of 5 um, the finger of the sinks it biases
-(the post-stage tail has the same, M_S 6.25 um). The row ``sink_bias`` loads ``vbn`` and ``vbs`` with
+(the post-stage tail has the same, M_S 6.25 um). The plan puts the bias units in one row, but XMB0 (one 5 um finger) and XMB1
+(one 1 um finger) share no unit, so each sits in a row of its own between two dummies. The row ``sink_bias`` loads ``vbn`` and ``vbs`` with
 one such finger each at 0.4 V and holds their current within 10 % of ibias (4.7 % at most, ss_cold).
 The vbl branch delivers 70 to 95 % of its fifth (stretch row ``vbl_ratio``, design notes, Bias
 mirror ratio).

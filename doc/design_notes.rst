@@ -491,13 +491,19 @@ so a merged device draws the mismatch of its whole area. The eye_l run alone at 
 extracted and 38 s merged, with the opening at 99.92 and 99.92 % and the mid-band transimpedance at
 192.83 and 192.85 ohm. The block configurations still simulate Magic's own netlists.
 
+A rebuild of a block by hand, outside ``make layout``, first drew over the cell that the last run
+had left in ``build/layout``, because Magic's ``load`` reads an existing ``.mag`` back, and DRC
+reported dozens of errors that were not in the script. ``make layout`` empties the folder first, and
+the three new scripts start from a cell of their own (the offset loop's deletes its old ``.mag``).
+
 The first whole run with the merged netlists failed the model bench at ff_cold: in one of the 30
 mismatch samples (seed 29) ngspice reported a singular matrix at the node between the two 18.5 um
 units of the vr filter resistor, and the command benches failed a run on that message. The operating
 point then converged through gmin stepping, as every operating point of these decks does after its
 first Newton attempt. The same deck with the resistor as one 37 um unit gave no warning, so the
-filter resistor was redrawn as one straight unit, and the bridge that joined the vss rings below it
-was split around it. The next whole run failed the same way at ss_hot (seed 10), at a node between
+filter resistor was redrawn as one straight unit. Its first placement shorted ``vrf`` to vss in LVS,
+because a metal1 bridge between the vss rings of the filter column ran through the resistor's bottom
+pad; the bridge was split around the resistor's ring. The next whole run failed the same way at ss_hot (seed 10), at a node between
 two units of the 50 um delay resistor, which stays three units because one would not fit the block's
 height. The message marks a Newton step, not a circuit fault, so the command benches now fail a
 singular matrix only where no gmin or source stepping completes after it. A node held by capacitors

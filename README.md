@@ -74,7 +74,7 @@ The figures below come from the whole `signoff run signoff/okarange_tia.toml` of
 | R_in at the band edge (stretch) | <= 60 ohm | 75.6 ohm (H), 93.5 ohm (L) | ss_hot | missed |
 | bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 19 of 30 samples | missed |
 
-Every block passes DRC and LVS in its own configuration, which also holds one row on the block alone at tt, ss_cold and ff_cold. Together the blocks take 37083 um^2, of which the cap_cmim plates take 56 %. They are not assembled into one macro yet, so the sum holds no wiring between blocks. The pictures are written by `make layout-picture`.
+Every block passes DRC and LVS in its own configuration, which also holds one row on the block alone at tt, ss_cold and ff_cold. The areas and row figures below come from those `signoff run`s of this revision, on the extracted blocks. Together the blocks take 37083 um^2, of which the cap_cmim plates take 56 %. They are not assembled into one macro yet, so the sum holds no wiring between blocks. The pictures are written by `make layout-picture`.
 
 | block | outline | area | row on the block alone, worst of its three corners |
 |---|---|---|---|
@@ -83,7 +83,7 @@ Every block passes DRC and LVS in its own configuration, which also holds one ro
 | offset_loop | 198.5 x 124.3 um | 24659 um^2 | systematic input offset at the 120 uA balance current, 0.26 mV (at most 0.5 mV) |
 | bias | 65.1 x 51.4 um | 3343 um^2 | vbn and vbs load currents against ibias, 4.7 % (at most 10 %) |
 
-The bias block's stretch row `vbl_ratio` is missed: its vbl branch gives 5.5 to 29.7 % less than a fifth of the reference (against 10 %), because its 1 um sink finger is mirrored from the reference's 5 um finger at another drain voltage. The IP's rows hold with it, and the offset loop's correction current settles at 102 uA instead of 120 uA at tt (design notes, Bias mirror ratio).
+The bias block's stretch row `vbl_ratio` is missed: in `signoff run signoff/bias.toml` (extracted bias) its vbl branch gives 5.5 to 29.7 % less than a fifth of the reference (against 10 %), because its 1 um sink finger is mirrored from the reference's 5 um finger at another drain voltage. The IP's rows hold with it, and the offset loop's correction current settles at 102 uA instead of 120 uA at tt (design notes, Bias mirror ratio).
 
 <img src="doc/tia_core_layout.png" alt="layout of tia_core" height="220"> <img src="doc/poststage_layout.png" alt="layout of the post-stage" height="220"> <img src="doc/bias_layout.png" alt="layout of the bias" height="220">
 
