@@ -1,4 +1,8 @@
-# Layout picture of tia_core
+# Layout picture of a drawn cell
+#
+#     python3 layout/picture.py CELL.gds CELL.png [--upper]
+#
+# --upper adds Metal5, the MIM plates and TopMetal1, where the macro's wiring and straps run.
 
 import sys
 
@@ -15,9 +19,14 @@ LAYERS = [
     ((30, 0), "Metal3", 0xc040c0, 5),
     ((50, 0), "Metal4", 0x20b0b0, 5),
 ]
+UPPER = [
+    ((67, 0), "Metal5", 0x806040, 5),
+    ((36, 0), "MIM", 0xa0a0ff, 9),
+    ((126, 0), "TopMetal1", 0x606060, 9),
+]
 
 
-def main(gds, png, width=560):
+def main(gds, png, upper=False, width=560):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -26,7 +35,7 @@ def main(gds, png, width=560):
     view.max_hier()
 
     # Draw a fixed, small set of layers
-    for (layer, datatype), name, color, pattern in LAYERS:
+    for (layer, datatype), name, color, pattern in LAYERS + (UPPER if upper else []):
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
         props.name = name
@@ -44,4 +53,6 @@ def main(gds, png, width=560):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4) or sys.argv[3:] not in ([], ["--upper"]):
+        sys.exit("usage: python3 layout/picture.py CELL.gds CELL.png [--upper]")
+    main(sys.argv[1], sys.argv[2], upper=sys.argv[3:] == ["--upper"])

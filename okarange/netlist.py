@@ -164,9 +164,10 @@ def parse_element(line, where):
     return Element(name, "other", positional, "", params)
 
 
-def read_text(text, source="<text>", root=None, netlist=None):
+def read_text(text, source="<text>", root=None, netlist=None, inside=None):
+    # inside: the subcircuit open where this text is included, whose elements it adds to
     netlist = netlist or Netlist()
-    current = None
+    current = inside
     for number, line in logical_lines(text, source):
         where = f"{source}:{number}"
         words = line.split()
@@ -185,24 +186,22 @@ def read_text(text, source="<text>", root=None, netlist=None):
             current = Subckt(words[1], ports)
             netlist.subckts[current.name] = current
         elif keyword == ".ends":
-            if not current:
-                raise NetlistError(f"{where}: .ends with no .subckt open")
+            if not current or current is inside:
+                raise NetlistError(f"{where}: .ends with no .subckt open in this file")
             current = None
 
         # included files, found beside this one or under the project's root
         elif keyword in (".include", ".inc"):
-            if current:
-                raise NetlistError(f"{where}: .include inside {current.name}")
             if len(words) < 2:
                 raise NetlistError(f"{where}: .include without a file")
-            read_file(include_path(words[1], source, root), root, netlist)
+            read_file(include_path(words[1], source, root), root, netlist, current)
         elif keyword.startswith("."):
             continue
         elif current:
             current.elements.append(parse_element(line.lower(), where))
         else:
             netlist.top.append(parse_element(line.lower(), where))
-    if current:
+    if current is not inside:
         raise NetlistError(f"{source}: no .ends for subcircuit {current.name}, file cut short?")
     return netlist
 
@@ -218,9 +217,9 @@ def include_path(name, source, root):
     raise NetlistError(f"{source}: included file {name} not found")
 
 
-def read_file(path, root=None, netlist=None):
+def read_file(path, root=None, netlist=None, inside=None):
     with open(path) as stream:
-        return read_text(stream.read(), os.fspath(path), root, netlist)
+        return read_text(stream.read(), os.fspath(path), root, netlist, inside)
 
 
 class Circuit:

@@ -4,8 +4,9 @@ import json
 
 import pytest
 
-from okarange.datasheet import (BLOCKS, CORNERS, DatasheetError, Run, capacitor_area,
-                                layout_section)
+from conftest import CASES
+from okarange.datasheet import (BLOCKS, CORNERS, MACRO, DatasheetError, Run, capacitor_area,
+                                layout_section, macro_section, pin_place, read_lef)
 
 HEADROOM = """\
 headroom: 2 units of 2 devices in 4 netlists
@@ -107,7 +108,7 @@ def test_layout_section_sums_the_blocks(tmp_path):
     run = Run(run.folder, run.blocks_folder, run.bond_folder)
     text = "\n".join(layout_section(run, {"layout": "{block}_layout.png"}))
     print(text)
-    assert "Together they take 10000 um^2" in text
+    assert "Alone they take 10000 um^2" in text
     assert text.count(".. image::") == len(BLOCKS)
 
 
@@ -115,3 +116,60 @@ def test_layout_section_needs_every_area(tmp_path):
     run = make_run(tmp_path, [(90.0, 80.0)] * 4)
     with pytest.raises(DatasheetError, match="area"):
         layout_section(run, {"layout": "{block}_layout.png"})
+
+
+def test_lef_gives_size_and_pins():
+    size, pins = read_lef(str(CASES / "macro.lef"))
+    assert size == (100.0, 50.0)
+    assert pins["in"] == [("Metal5", 40.1, 0.0, 40.4, 12.0)]
+    assert sorted(pins) == ["in", "out", "vdd", "vss"]
+
+
+def test_pins_are_placed_on_their_edges():
+    size, pins = read_lef(str(CASES / "macro.lef"))
+    places = {pin: pin_place(size, *shapes[0]) for pin, shapes in pins.items()}
+    assert places == {"vdd": ("right", 0.0, 50.0), "vss": ("left", 0.0, 50.0),
+                      "in": ("bottom", 40.1, 40.4), "out": ("top", 60.0, 60.3)}
+
+
+def test_an_inner_pin_is_refused():
+    with pytest.raises(DatasheetError, match="boundary"):
+        pin_place((100.0, 50.0), "Metal5", 20.0, 20.0, 21.0, 21.0)
+
+
+def test_a_lef_without_size_is_refused(tmp_path):
+    lef = tmp_path / "cut.lef"
+    lef.write_text((CASES / "macro.lef").read_text().replace("SIZE 100.000 BY 50.000 ;", ""))
+    with pytest.raises(DatasheetError, match="no size"):
+        read_lef(str(lef))
+
+
+def test_macro_section_gives_area_pins_and_bandwidth(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    for block in BLOCKS:
+        report = tmp_path / "blocks" / block / "report.json"
+        report.write_text(json.dumps({"figures": {f"{block}.area_um2": 1000.0}}))
+    macro = tmp_path / "blocks" / MACRO
+    (macro / "spec").mkdir(parents=True)
+    (macro / "report.json").write_text(json.dumps({"verdict": "PASS",
+                                                   "figures": {f"{MACRO}.area_um2": 5000.0}}))
+    (macro / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nmacro_bw_l,tt,4.5,GHz,layout\n"
+        "macro_bw_l,ss_hot,3.9,GHz,layout\n")
+    schematic = tmp_path / "macro.spice"
+    schematic.write_text(".subckt small vdd vss in out\nXC1 vdd vss cap_cmim w=10u l=20u\n.ends\n")
+    run = Run(run.folder, run.blocks_folder, run.bond_folder)
+    text = "\n".join(macro_section(run, {"macro": "macro.png"}, str(CASES / "macro.lef"),
+                                   str(schematic)))
+    print(text)
+    assert "100 by 50 um, 5000 um^2, of which the blocks take 80 %" in text
+    assert "200 um^2 of cap_cmim" in text and "0.3 pF" in text
+    assert "3.90 to 4.50 GHz" in text
+    assert any(line.split() == ["in", "Metal5", "bottom", "40.10", "40.40"]
+               for line in text.replace("\0", "").splitlines())
+
+
+def test_macro_section_needs_the_macro_run(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    with pytest.raises(DatasheetError, match="tia_top"):
+        macro_section(run, {"macro": "macro.png"}, str(CASES / "macro.lef"))

@@ -64,19 +64,51 @@ def test_extracted_capacitance_sums():
         flat.node("tia_core", "g6")
 
 
+def committed_wire_loads_on(net):
+    # the committed wire loads of tia_chain that touch one net, in farads
+    values = {}
+    for line in (ROOT / "spice" / "tia_wires.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XCW_") and net in words[1:3]:
+            values[words[0].lower()] = parse_value(words[4].removeprefix("c="))
+    assert values, f"no committed wire load on {net}"
+    return values
+
+
 def test_chain_capacitors_and_photodiode():
-    print("closed chain: bench photodiode and the wire estimate between blocks count on in")
+    print("closed chain: bench photodiode and the wire loads between blocks count on in")
     top = f".include {os.path.join(ROOT, 'benches', 'fixture.inc')}\n.param rng=1\n"
     flat = circuit(str(ROOT), block_netlists(str(ROOT), str(EXTRACTED)), top)
     g5 = flat.node("tia_core", "g5")
     assert g5 == "xdut.xchain.xcore.g5"
     capacitors = flat.capacitors(["in", g5])
     paths = [placed.path for placed in capacitors]
-    assert "cpd" in paths and "xdut.xchain.xcwin" in paths
-    assert capacitors[paths.index("xdut.xchain.xcwin")].probe("x") == "@c.xdut.xchain.xcwin.c1[x]"
+    wires = committed_wire_loads_on("in")
+    print(f"wire loads on in: {wires}")
+    assert "cpd" in paths and "xdut.xchain.xcw_in_vss" in paths
+    assert set(f"xdut.xchain.{name}" for name in wires) <= set(paths)
+    assert capacitors[paths.index("xdut.xchain.xcw_in_vss")].probe("x") == \
+        "@c.xdut.xchain.xcw_in_vss.c1[x]"
     on_in, on_g5, bridge = capacitance_sums(capacitors, "in", g5)
-    assert on_in == pytest.approx(250e-15 + 5e-15 + 12.4e-15 + 2.0e-15 + 0.4e-15, rel=1e-12)
+    assert on_in == pytest.approx(250e-15 + sum(wires.values()) + 12.4e-15 + 2.0e-15 + 0.4e-15,
+                                  rel=1e-12)
     assert (on_g5, bridge) == (pytest.approx(4.8e-15), pytest.approx(0.85e-15))
+
+
+def test_an_include_inside_a_subcircuit_adds_to_it(tmp_path):
+    (tmp_path / "loads.spice").write_text("* loads\nC1 a vss 2f\n")
+    (tmp_path / "top.spice").write_text(".subckt s a vss\n.include loads.spice\nC2 a vss 1f\n.ends\n"
+                                        "X1 n 0 s\n")
+    netlist = read_file(tmp_path / "top.spice")
+    assert [element.name for element in netlist.subckts["s"].elements] == ["c1", "c2"]
+
+
+@pytest.mark.parametrize("included", [".ends\n", ".subckt t b\n.ends\n"])
+def test_an_include_cannot_close_or_open_a_subcircuit_inside_one(tmp_path, included):
+    (tmp_path / "loads.spice").write_text(included)
+    (tmp_path / "top.spice").write_text(".subckt s a\n.include loads.spice\n.ends\n")
+    with pytest.raises(NetlistError, match="no .subckt open in this file|.subckt inside s"):
+        read_file(tmp_path / "top.spice")
 
 
 def test_m_elements_and_c_parameter():
@@ -107,7 +139,7 @@ def test_truncated_netlist_fails():
     (".subckt a x\nC1 x vss\n.ends", "without a value"),
     (".subckt a x\nC1 x vss 1.2.3f\n.ends", "without a value"),
     (".subckt a x\n#bad x y\n.ends", "unparsed"),
-    (".ends", "no .subckt open"),
+    (".ends", "no .subckt open in this file"),
     ("+ w=1u", "continuation"),
     (".include missing_file.spice", "not found"),
     (".subckt a x y\n.ends\nX1 n a", "1 nets for 2 ports"),

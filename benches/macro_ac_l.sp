@@ -1,0 +1,6 @@
+okarange-tia macro AC response, range L
+* The configuration hands over the extracted macro as tia_top, so the schematic is not included.
+.param rng=0
+.include benches/fixture_sources.inc
+.include benches/ac_measure.inc
+.end
