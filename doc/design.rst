@@ -9,7 +9,8 @@ them and carries the wire loads between blocks. Its ports include the loop input
 Every block is drawn (see Layout below). Every figure in this note names its bench and comes from one
 of two runs of this revision: ``make run`` at tt, or the whole ``signoff run
 signoff/okarange_tia.toml`` for worst cases over the four corners. In both, every block is the netlist
-extracted from its layout, and only the wires between blocks are estimated.
+extracted from its layout, and the wire loads between blocks come from the extraction of the drawn
+macro (see Layout).
 
 Blocks
 ------
@@ -100,18 +101,18 @@ difference to 5 %. At tt (``make run``):
 quantity              equation       .ac
 ====================  =============  ===========
 R_in at 10 MHz        18.24 ohm      17.99 ohm
-input pole            23.41 GHz      23.91 GHz
+input pole            23.33 GHz      23.88 GHz
 ====================  =============  ===========
 
 The operating point behind them is g_m5 = 12.5 mS, g_mb5 = 1.25 mS, g_ds5 = 0.67 mS, g_m1 = 7.14 mS,
 R_B = 621 ohm (R_B with its power-down switch, from the drop and I1) and R_L = 197 ohm, a booster
-gain of 3.8, C_in = 602 fF and C_g5 = 230 fF. The photodiode and the wiring give 290 fF of C_in, and
+gain of 3.8, C_in = 604 fF and C_g5 = 230 fF. The photodiode and the wiring give 300 fF of C_in, and
 the wiring 33 fF of C_g5. Over the four corners of the whole run, R_in and the pole agree within
-1.7 % and 2.2 %.
+1.7 % and 2.4 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
-for R_in at the band edge (60 ohm) is missed for this reason, at 49 to 97 ohm over the four corners
-and both ranges, and met only in range H at ff_cold. The design notes give three attempts.
+for R_in at the band edge (60 ohm) is missed for this reason, at 46 to 94 ohm over the four corners
+and both ranges, and met only in range H at tt (59.6 ohm) and ff_cold. The design notes give three attempts.
 
 Operating point
 ---------------
@@ -176,18 +177,21 @@ Supply rejection
 Bench ``supply`` puts an AC source on vdd alone, feeds the photocurrent (50 uA) and the reference
 from a quiet supply of their own, and prints the largest gain from vdd to outp - outn over 100 kHz
 to 100 MHz and over 100 MHz to 2 GHz in each range. The project's rows hold them to -20 dB (supply_lf)
-and -6 dB (supply_hf, stretch) at every corner. The whole run gives -23.8 dB at worst (ss_cold, range
-H, near 250 kHz, where the offset loop is crossing over) and -16.9 dB at worst above 100 MHz (tt).
+and -6 dB (supply_hf, stretch) at every corner. The whole run gives -24.0 dB at worst (ss_cold, range
+H, near 250 kHz, where the offset loop is crossing over) and -14.6 dB at worst above 100 MHz (tt,
+range L).
 
 .. image:: supply_rejection.png
    :width: 600
 
-Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 7.5 uA
-of photocurrent in range L (ff_cold), against 4.4 uA in range H, because range L has the lower gain.
-Bench ``supply_bond`` feeds the same ripple through 1 nH and 0.5 ohm, a bond wire with no decoupling.
-The wire resonates with the IP's own capacitance on vdd between 2.5 and 3.7 GHz, and the figure from
-100 MHz to 2 GHz rises to 9.4 uA (``make datasheet`` runs it at the four corners). Decoupling inside
-the macro is left for the top-level assembly.
+Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 9.9 uA
+of photocurrent in range L (ff_cold), against 5.2 uA in range H, because range L has the lower gain
+(datasheet, Supply rejection). Bench ``supply_bond`` feeds the same ripple through 1 nH and 0.5 ohm, a
+bond wire with no decoupling outside the macro. The macro's 7.7 pF of decoupling sits in series with
+33 ohm, because undamped it rang with the wire near 1.8 GHz (design notes, The macro). The wire now
+resonates with the IP's capacitance on vdd between 1.5 and 2.2 GHz, where the pin's ripple peaks by
+2.4 dB at most, and the figure from 100 MHz to 2 GHz rises to 12.5 uA (``make datasheet`` runs it at
+the four corners).
 
 The remaining peak near 250 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
 diode, so the OTA output follows vdd with 0.955 of the ripple and M_P's current moves between the
@@ -417,12 +421,38 @@ the blocks) and with every block extracted (whole run):
 =======  =========  =========  =========
 range    schematic  extracted  limit
 =======  =========  =========  =========
-H        3.35 GHz   2.69 GHz   2.0 GHz
+H        3.35 GHz   2.72 GHz   2.0 GHz
 L        4.67 GHz   3.92 GHz   3.5 GHz
 =======  =========  =========  =========
 
-Range L keeps 12.0 % of margin over the specification's limit, and 1.8 % over the project's own 3.85
-GHz. With the core alone extracted it read 3.99 GHz, so the drawn post-stage and offset loop took 1.8 %
-of it (the post-stage's pair and its wiring on ``vo``, and 4.3 fF of the offset loop's wiring on
+Range L keeps 12.1 % of margin over the specification's limit, and 1.9 % over the project's own 3.85
+GHz. With the core alone extracted it read 3.99 GHz, so the drawn post-stage and offset loop, with the
+wiring between the blocks, took 1.7 % of it (the post-stage's pair and its wiring on ``vo``, and 4.3 fF of the offset loop's wiring on
 ``in``). The power-down switches had taken it from 4.01 GHz (design notes, Power-down). ``g5`` costs
 the most bandwidth for each fF, and the design notes list what was tried to cut it and how the input stage was resized for margin.
+
+Macro
+~~~~~
+
+``layout/tia_top.tcl`` reads the four blocks' GDS files and places them in an outline of 311 by
+164.4 um (51128 um^2, of which the blocks take 73 %), with no router. The offset loop fills the
+left-hand side. The post-stage sits at the top right beside the loop's input filters, so that outp
+and outn run straight into the filters and up to their pins on the top edge; the core sits under it,
+with ``in``, ``pd`` and ``rng_h`` down to the bottom edge, and the bias, turned a quarter, beside the
+core with ``ibias`` at the bottom right corner. Between the loop and the right-hand blocks runs a
+channel of metal5 columns with metal4 crossings, and under the right-hand row a channel of metal4
+tracks for the bias nets and ``pd``. ``vr`` takes the far column and reaches the post-stage over the
+outputs, since it is filtered there and its length costs nothing, while beside ``vo`` it would load
+it. vss is a TopMetal1 strap along the left side and vdd one along the right side, with vdd bars
+along the bottom and the top. The free area under the loop holds three cap_cmim of 62 by 27.5 um
+(7.7 pF) between vdd and vss, in series with a 33 ohm rsil under the vss strap (design notes, The
+macro).
+
+``make netlists`` extracts the macro and writes the wire loads between the blocks: for each pair of
+nets of the macro's level, the macro's capacitance less what the blocks' own extractions hold,
+with capacitance to a node inside a block lumped to vss (``layout/wire_loads.py``). tia_chain
+includes them (``spice/tia_wires.spice``), so the open-loop benches keep their break ports. In all
+they put 10.9 fF on ``in``, 7.0 fF on ``vo``, 13.1 fF on ``vr``, 3.1 fF on outp and 4.3 fF on outn,
+where the estimates before the macro gave 5, 10, 5, 6 and 6 fF. The macro's own row
+(``signoff/tia_top.toml``, the whole macro extracted) reads a range L bandwidth of 3.93 GHz at
+ss_hot, and the whole run with the generated loads 3.92 GHz.

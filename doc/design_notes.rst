@@ -545,3 +545,68 @@ With the merged netlists the clean-clone ``.ci/run`` of commit a330b54 took 14.7
 four corners ``prbs_h`` took at most 68 s, ``prbs_l`` 73 s and ``model`` 130 s, read from the start
 and end times of their logs. Before, ``prbs_h`` took at most 98 s, and ``prbs_l`` 79 s and ``model``
 152 s at tt. The three block configurations took under 40 s each.
+
+The macro
+---------
+
+``layout/tia_top.tcl`` places the four drawn blocks and joins them in painted metal. The first
+placement put the post-stage beside the core, at the bottom right, and ran outp and outn about
+100 um up to the loop's input filters and on to the top edge. Each output then carried about 20 fF
+of wiring, and the macro's own row (``macro_bw_l``, range L with the whole macro extracted) gave
+3.829 GHz at ss_hot against 3.85 GHz (``signoff run signoff/tia_top.toml``). The post-stage was
+moved beside the loop's input filters, with the core under it and the bias turned a quarter beside
+the core, so that the outputs run straight into the filters and up to the pins. The same row then
+gave 3.917 GHz at ss_hot.
+
+The first script read the blocks back from the ``.mag`` files that their own scripts write. The
+generated devices came back without the 5 nm steps of their geometry, and DRC and LVS failed inside
+the blocks. The macro now reads each block's GDS with ``gds readonly true``, which keeps every layer
+as drawn, EXTBlock and nSD included.
+
+Decoupling that rang with the bond wire
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The free area under the loop holds three cap_cmim of 62 by 27.5 um, 7.7 pF between vdd and vss. Drawn
+straight across the supply, it resonated with the 1 nH bond wire of the bench ``supply_bond`` near
+1.8 GHz: the ripple on the vdd pin peaked at 16.1 dB and the supply's gain to the output reached
++0.1 dB between 100 MHz and 2 GHz (ff_cold), against -12.7 dB at worst with no decoupling. A
+resistor in series with the capacitors damps the tank. Runs of ``signoff sim
+signoff/okarange_tia.toml supply_bond --corner ff_cold`` with every block extracted, the macro's
+wire loads, and the series resistor as an ideal element in the schematic gave:
+
+==================  ==========================  ===================
+series resistor     gain, 100 MHz to 2 GHz      peak on the vdd pin
+==================  ==========================  ===================
+none (1 mohm)       -2.7 to +0.1 dB             16.1 dB
+5 ohm               -9.2 to -8.3 dB             7.7 dB
+11 ohm              -12.3 to -11.8 dB           4.4 dB
+22 ohm              -14.0 to -13.1 dB           2.5 dB
+33 ohm              -14.3 to -13.2 dB           2.1 dB
+50 ohm              -14.2 to -13.1 dB           2.4 dB
+100 ohm             -13.9 to -13.0 dB           3.7 dB
+no decoupling       -13.4 to -12.7 dB           6.1 dB
+==================  ==========================  ===================
+
+Each span runs over the two ranges. The best value lies above sqrt(L/C) = 11 ohm of the capacitors
+alone, because the blocks' own capacitance on vdd joins the tank. The macro draws 33 ohm as an rsil
+resistor of 2 by 8.2 um under the vss strap, between the strap and the metal5 plate that joins the
+capacitors' bottom plates. In the first draw of it, the core's vss crossing of the channel still
+ended on that plate, as it did when the plate was vss, so the resistor was shorted and LVS found one
+cap_cmim bottom plate on vss and no rsil. The crossing now runs on metal4 under the plate to the
+left strap.
+
+With the resistor drawn, ``supply_bond`` at the four corners gave -15.5 to -12.7 dB from 100 MHz
+to 2 GHz and a pin peak of 2.4 dB at most (ff_cold). The capacitors are too small to lower the
+ripple much below the figure without them: at 2 GHz the bond wire's 12.6 ohm already meets the
+33 ohm branch. What they remove is the resonance.
+
+Supply rejection with the macro's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row supply_hf (ideal source on vdd, so the decoupling shows no effect there) went from -15.1 dB
+at worst with the estimated wire loads to -14.6 dB with the loads of the macro (tt, range L in both
+whole runs), still well inside -6 dB. No single load explains the step. Runs of ``signoff sim
+signoff/okarange_tia.toml supply --corner tt`` with one group of the macro's loads scaled back to the
+old estimate gave -14.80 dB with 10 fF on ``vo`` (7.0 fF drawn), -14.63 dB with 6 fF on each output
+(3.1 and 4.3 fF drawn), -14.58 dB with 5 fF on ``vr`` (13.1 fF drawn), and -14.66 dB with every
+coupling from vdd to a signal or bias net moved to vss.

@@ -7,7 +7,8 @@ the run or test that covers it now. Cases S1 and S2 came from a second reading o
 checked by simulation. Cases B1 to B7 came from a reading of the first build, and L1 to L5 from a
 reading of the layout and model plan. Cases P1 to P7 came from runs and readings of the signed-off
 front end, and D1 to D5 from a reading of the plan beyond the specification. Cases F1 to F5 came
-from a reading and a clean-clone run of the supply and margin work. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
+from a reading and a clean-clone run of the supply and margin work, and E4 from a reading of the
+plan of the assembled macro (E1 to E3 and E5 concern the limiting amplifier, not built yet). Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with all four blocks extracted from their layouts, unless another run is named.
 
 .. list-table::
@@ -25,8 +26,8 @@ this revision, with all four blocks extracted from their layouts, unless another
      - high
      - Gate lengths chosen from gm/Id sweeps at the planned VGS, VSB and VDS (L = 0.2 um for both).
        The pole derivation carries every device charge, overlaps included.
-     - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 2.2 % at every corner), and
-       ac_l at every corner (3.99 GHz worst, ss_hot).
+     - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 2.4 % at every corner), and
+       ac_l at every corner (3.92 GHz worst, ss_hot).
    * - R2
      - At ss_cold and 1.14 V the drop across R_B collapses and the booster gain with it.
      - high
@@ -76,7 +77,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - medium
      - Every PRBS source starts at the pattern mean for a 2 ns lead-in, and eyes and errors are taken
        over the last of two whole patterns.
-     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.2 %).
+     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.0 %).
    * - R9
      - Changing rng_h while running corrupts the output until the loop recovers, and no bench saw it.
      - low
@@ -214,8 +215,8 @@ this revision, with all four blocks extracted from their layouts, unless another
        switched capacitance, which copies the supply pole of ``vo``. 1.5 % of the filter returns to
        vss, and 3 % more in range H through a capacitor to the inverted range pin. C_I returns to
        vdd, with a start-up switch (design notes, Start-up with C_I returned to vdd).
-     - Project rows supply_lf (-20 dB, bench ``supply``): -23.9 dB worst (ss_cold, range H), and
-       supply_hf (-6 dB, stretch): -15.1 dB worst (tt). startup: 4.4 us worst. The fault
+     - Project rows supply_lf (-20 dB, bench ``supply``): -24.0 dB worst (ss_cold, range H), and
+       supply_hf (-6 dB, stretch): -14.6 dB worst (tt). startup: 4.4 us worst. The fault
        ``vr_filter_to_vss`` reads +6.1 dB and is caught by supply_lf.
    * - P2
      - Range L had 2.7 % of bandwidth margin at ss_hot on the extracted core (3.60 GHz), with the
@@ -223,10 +224,10 @@ this revision, with all four blocks extracted from their layouts, unless another
      - high
      - M5 80 um, M1 72 um, R_B about 670 ohm (620 ohm with its power-down switch since) and M_S 100
        um, chosen from runs at ss_hot (design notes), and the core redrawn. Three attempts at the R_in stretch rows are recorded.
-     - Project rows at every corner: bw_l_margin 3.92 GHz (>= 3.85), bw_h_margin 2.69 GHz (>= 2.2),
+     - Project rows at every corner: bw_l_margin 3.92 GHz (>= 3.85), bw_h_margin 2.72 GHz (>= 2.2),
        zt_h_margin 50.4 dBohm (>= 49), zt_l_margin 44.8 dBohm (>= 43), noise_h_margin 0.95 uA
        (<= 1.2), power_l_margin 5.10 mW (<= 6, ff_cold). rin_edge_h and rin_edge_l stay missed at
-       75.6 and 93.5 ohm (ss_hot) and are listed in ``signoff/pending``.
+       76.5 and 93.8 ohm (ss_hot) and are listed in ``signoff/pending``.
    * - P3
      - The model-moving fault ``poststage_load_half`` was caught by 0.1 dB at one corner, so any
        gain won elsewhere could let it escape.
@@ -295,7 +296,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - high
      - The reference's return copies the supply gain of ``vo`` below 10 MHz and its pole above 100
        MHz (P1). supply_lf gates, and its fault was added once the clean design met it.
-     - supply_lf at every corner (-23.8 dB worst), ``vr_filter_to_vss`` caught with +6.2 dB.
+     - supply_lf at every corner (-24.0 dB worst), ``vr_filter_to_vss`` caught with +6.1 dB.
    * - D4
      - No corner runs power-down leakage where it is worst: ff devices hot at 1.26 V.
      - medium
@@ -311,9 +312,9 @@ this revision, with all four blocks extracted from their layouts, unless another
        its mirror node while M_P carries no current. In power-down the same switch is on, and a
        sink of about 0.25 uA from vbn keeps the mirror diodes biased, so C_I holds M_P's gate near
        its balance point; M_P is cut at its source, not at its gate.
-     - wake_up at every corner, both ranges, 0 and 250 uA: 7.1 us at worst (ss_hot, range L, 250
-       uA), and 0.83 us at ss_cold, range L, no light. startup at every corner: 4.3 us at worst
-       (ss_hot).
+     - wake_up at every corner, both ranges, 0 and 250 uA: 7.2 us at worst (ss_hot, range L, 250
+       uA), and 0.85 us at ss_cold, range L, no light. startup at every corner: 4.4 us at worst
+       (ss_cold).
    * - F1
      - Above 100 MHz the supply still reaches the output (-16.9 dB at worst from 1 to 2 GHz), and
        referred to the input, 10 mV of ripple there equals several microamperes of photocurrent in
@@ -323,10 +324,11 @@ this revision, with all four blocks extracted from their layouts, unless another
        ranges, four corners, from the supply bench and the AC benches of the same run. A bench
        ``supply_bond`` feeds the ripple through 1 nH and 0.5 ohm and prints the same two bands; it
        is a figure, not a row. Decoupling inside the macro waits for the macro.
-     - Datasheet, Supply rejection: up to 7.48 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
-       ideal source and 9.42 uA through the bond wire, which resonates with the IP's own
-       capacitance between 2.5 and 3.7 GHz (``supply_bond`` at the four corners, run by ``make
-       datasheet``).
+     - Datasheet, Supply rejection: up to 9.91 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
+       ideal source and 12.48 uA through the bond wire, with the macro's 7.7 pF of decoupling in
+       series with 33 ohm (``supply_bond`` at the four corners, run by ``make datasheet``). Drawn
+       without the resistor, the decoupling rang with the bond wire near 1.8 GHz and took the
+       output's gain to +0.1 dB at ff_cold (design notes, The macro).
    * - F2
      - ``make run`` left the supply bench out of its list, so its table had no supply rejection.
      - low
@@ -340,8 +342,8 @@ this revision, with all four blocks extracted from their layouts, unless another
      - low
      - ``range_switch`` prints the time to 1 mV (settle_1mv_ns) beside the time to 15 mV. The
        README's pin table and the datasheet give both.
-     - range_switch in the whole run: 15 mV in 14 to 29 ns, 1 mV in 34 to 1282 ns (1282 ns at
-       ss_cold, range L to H).
+     - range_switch in the whole run: 15 mV in 15 to 29 ns, 1 mV in 35 to 1255 ns (1255 ns at
+       ss_cold).
    * - F4
      - The schematic capacitors add up to about 20,800 um^2 of cap_cmim, ten times the drawn core.
      - low
@@ -361,3 +363,20 @@ this revision, with all four blocks extracted from their layouts, unless another
        openings at bit centre of a whole run equal those of the old step to 0.1 % at every corner
        and amplitude. ``tests/test_prbs_step.py`` runs both ranges at tt at the bench's step and at half
        of it and holds the opening within 1 %.
+   * - E4
+     - Listing tia_top in place of the four leaves would break the benches: the decks include
+       spice/tia_top.spice, whose subcircuits would no longer be defined; the open-loop fixture
+       needs tia_chain's break ports, which the drawn macro joins in metal; headroom, rgc, op_point
+       and the model name the leaf cells.
+     - high
+     - ``signoff/okarange_tia.toml`` keeps the four drawn leaves with their layout keys, and the
+       macro has a configuration of its own (``signoff/tia_top.toml``: DRC, LVS, extraction, the
+       LEF abstract and its range L bandwidth at tt, ss_cold, ss_hot and ff_cold). tia_chain takes
+       its wire loads from the macro's extraction through a generated include
+       (spice/tia_wires.spice, from layout/wire_loads.py), so the break ports stay. The ``in``
+       wire is 0.3 um wide.
+     - ``signoff run signoff/tia_top.toml``: PASS, macro_bw_l 3.93 GHz at worst (ss_hot). The
+       whole run with the macro's loads: PASS, bw_l 3.92 GHz at ss_hot against 3.85 GHz.
+       ``tests/test_wire_loads.py`` holds the generator against a small extraction written in
+       tests/cases/wire_loads, with known loads and failing inputs, and a [[rebuilt]] entry compares
+       the committed include with a fresh build.

@@ -25,6 +25,11 @@ HEADROOM_LINE = re.compile(r"^# range (\w), (\d+) uA, (\S+) (.+?) \(([^)]*)\): V
                            r"VDS,sat ([-\d.]+) V$")
 COMMAND_BENCHES = ("headroom", "rgc", "model", "prbs_h", "prbs_l")
 BLOCKS = ("tia_core", "poststage", "offset_loop", "bias")
+MACRO = "tia_top"
+LEF = os.path.join(ROOT, "lef", "tia_top.lef")
+MACRO_SCHEMATIC = os.path.join(ROOT, "spice", "tia_macro.spice")
+# cap_cmim, from the kit's notes
+MIM_FF_PER_UM2 = 1.5
 EXTRACTED = "extracted IP"
 CAP_LINE = re.compile(r"^X\S+\s+\S+\s+\S+\s+cap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u(?:\s+m=(\d+))?",
                       re.IGNORECASE)
@@ -272,8 +277,9 @@ def write(run, path, pictures):
     # performance
     lines += ["Performance", "-----------", "",
               f"Every figure below comes from {source}. That run simulates the top level with "
-              "all four blocks extracted from their layouts and estimated wire loads between "
-              "blocks. Min and max are taken over the four "
+              "all four blocks extracted from their layouts, joined by the wire loads that the "
+              "extraction of the drawn macro gives between them (see Layout). Min and max are "
+              "taken over the four "
               "corners tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C), ss_hot (1.14 V, 85 C) and "
               "ff_cold (1.26 V, -20 C), with nominal devices unless mismatch is named, and typ is "
               "tt. The source column says which bench printed the figure. The model's own "
@@ -384,6 +390,7 @@ def write(run, path, pictures):
 
     # layout
     lines += layout_section(run, pictures)
+    lines += macro_section(run, pictures)
 
     with open(path, "w") as stream:
         stream.write("\n".join(wrapped(lines)) + "\n")
@@ -433,9 +440,9 @@ def layout_section(run, pictures):
     rows.append(["sum", "", f"{total:.0f}", f"{plate_total:.0f}",
                  f"{100 * plate_total / total:.0f}", ""])
     lines = ["Layout", "------", "",
-             f"Every block is drawn. Together they take {total:.0f} um^2, and the cap_cmim plates "
-             f"take {100 * plate_total / total:.0f} % of it. The IP is not assembled yet, so the "
-             "sum holds no wiring between blocks and no space around them. Each area and wiring "
+             f"Every block is drawn. Alone they take {total:.0f} um^2, and the cap_cmim plates "
+             f"take {100 * plate_total / total:.0f} % of it; the macro that joins them follows "
+             "below. Each area and wiring "
              "capacitance comes from the block's own sign-off run, which also checks DRC and "
              f"LVS: {', '.join(runs)}. The plate area is w times l of every cap_cmim in the "
              "block's schematic.", ""]
@@ -447,6 +454,91 @@ def layout_section(run, pictures):
               "OTA's pair and mirror are common-centroid, each with dummies.", ""]
     for block in BLOCKS:
         lines += [f".. image:: {pictures['layout'].format(block=block)}", ""]
+    return lines
+
+
+def read_lef(path):
+    # the macro's size and each pin's layer and rectangles, from its LEF abstract
+    size = None
+    pins = {}
+    pin = layer = None
+    for line in read_lines(path):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "SIZE":
+            size = (float(words[1]), float(words[3]))
+        elif words[0] == "PIN":
+            pin = words[1]
+            pins[pin] = []
+        elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+            pin = None
+        elif pin and words[0] == "LAYER":
+            layer = words[1]
+        elif pin and words[0] == "RECT":
+            pins[pin].append((layer, *(float(word) for word in words[1:5])))
+    if size is None or not pins or not all(pins.values()):
+        raise DatasheetError(f"{path} gives no size or a pin without a shape")
+    return size, pins
+
+
+def pin_place(size, layer, x0, y0, x1, y1):
+    # the edge that a pin shape touches and its span along that edge
+    width, height = size
+    if x0 == 0.0:
+        return "left", y0, y1
+    if x1 == width:
+        return "right", y0, y1
+    if y0 == 0.0:
+        return "bottom", x0, x1
+    if y1 == height:
+        return "top", x0, x1
+    raise DatasheetError(f"a {layer} pin shape at {x0}, {y0} does not reach the boundary")
+
+
+def macro_section(run, pictures, lef=LEF, schematic=MACRO_SCHEMATIC):
+    report_path = os.path.join(run.blocks_folder, MACRO, "report.json")
+    report = read_json(report_path)
+    area = report["figures"].get(f"{MACRO}.area_um2")
+    if area is None:
+        raise DatasheetError(f"the report of {MACRO} gives no area")
+    finished = datetime.datetime.fromtimestamp(os.path.getmtime(report_path),
+                                               datetime.timezone.utc)
+    bandwidth = [value for _, value in
+                 read_values(os.path.join(run.blocks_folder, MACRO, "spec", "values.csv"))
+                 .get("macro_bw_l", [])]
+    if not bandwidth:
+        raise DatasheetError(f"the run of {MACRO} gives no macro_bw_l")
+    (width, height), pins = read_lef(lef)
+    blocks = sum(run.blocks[block]["figures"][f"{block}.area_um2"] for block in BLOCKS)
+    plates = capacitor_area(schematic)
+    where = (f"``signoff run signoff/{MACRO}.toml`` ({finished:%Y-%m-%d %H:%M UTC}, "
+             f"{report.get('verdict', 'unknown')})")
+    lines = ["The macro tia_top joins the four blocks in painted metal. Its outline is "
+             f"{width:g} by {height:g} um, {area:.0f} um^2, of which the blocks take "
+             f"{100 * blocks / area:.0f} %. The free area under the offset loop holds "
+             f"{plates:.0f} um^2 of cap_cmim between vdd and vss, about "
+             f"{plates * MIM_FF_PER_UM2 / 1e3:.1f} pF, in series with a damping resistor, so that "
+             "it does not ring with a bond wire. Its run, " + where + ", checks DRC, LVS, the "
+             "LEF abstract and one row on the macro alone: the range L bandwidth with the whole "
+             f"macro extracted was {min(bandwidth):.2f} to {max(bandwidth):.2f} GHz over the four "
+             "corners, against 3.85 GHz. The wire loads between the blocks in every figure of "
+             "this page come from the same extraction, less what the blocks' own extractions "
+             "hold (spice/tia_wires.spice, generated by layout/wire_loads.py).", "",
+             "Each pin lies on the boundary, on the metal given; the LEF abstract "
+             "(lef/tia_top.lef) gives the same shapes and covers the rest with obstructions. "
+             "Positions are in um from the lower left corner.", ""]
+    rows = []
+    for pin, shapes in pins.items():
+        for layer, x0, y0, x1, y1 in shapes:
+            edge, start, end = pin_place((width, height), layer, x0, y0, x1, y1)
+            rows.append([pin, layer, edge, f"{start:.2f}", f"{end:.2f}"])
+    lines += table(("pin", "layer", "edge", "from", "to"), rows)
+    lines += ["The photodiode's pin ``in`` lies on the bottom edge under the core, and outp and "
+              "outn lie together on the top edge over the post-stage. vss is a strap along the "
+              "left side and vdd a strap along the right side, joined to bars along the bottom "
+              "and the top.", "",
+              f".. image:: {pictures['macro']}", ""]
     return lines
 
 
@@ -527,7 +619,8 @@ def supply_section(run, pictures):
               "with the smallest input of 10 uA pp. Above 1 GHz the ripple weighs more in range L, "
               "whose gain is lower.", "",
               "The bond-wire rows feed the ripple through 1 nH and 0.5 ohm in series with vdd, as "
-              "a package would, with no decoupling of your own on the pin (bench supply_bond, "
+              "a package would, with no decoupling of your own on the pin; the macro's own "
+              "decoupling (see Layout) is in the netlist (bench supply_bond, "
               "``signoff sim signoff/okarange_tia.toml supply_bond --corner "
               f"tt,ss_cold,ss_hot,ff_cold`` that finished on {finished:%Y-%m-%d %H:%M UTC}, on the "
               "same netlists). It is a figure for you to plan with and no row judges it. The wire "
@@ -699,7 +792,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     pictures = {"zt": "zt_corners.png", "noise": "noise_density.png", "eyes": "eyes_tt.png",
                 "layout": "{block}_layout.png", "sensitivity": "model_sensitivity.png",
-                "supply": "supply_rejection.png", "supply_input": "supply_input.png"}
+                "supply": "supply_rejection.png", "supply_input": "supply_input.png",
+                "macro": "tia_top_layout.png"}
     try:
         run = Run(args.run, args.blocks, args.bond)
         progress(f"{args.run}: verdict {run.report.get('verdict')}, "
