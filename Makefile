@@ -5,6 +5,9 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac_h ac_l noise_h eye_l prbs_h prbs_l prbs_h_10u offset_h offset_l power_l headroom \
            stab_rgc stab_loop startup rgc range_switch supply supply_bond pd wake_up model op_point
+LANE_BENCHES := la_ac_h la_ac_l la_cin la_loop la_offset la_power la_pd la_headroom \
+                lane_prbs_h_10u lane_prbs_h_500u lane_prbs_l_10u lane_prbs_l_500u \
+                lane_mismatch_h_10u lane_mismatch_l_10u lane_eye_l lane_noise_h lane_startup lane_wake_up
 STIMULI := benches/prbs7_5g.inc benches/prbs7_2g5.inc
 
 # print the results table of a signoff sim log
@@ -29,12 +32,15 @@ stimuli:
 	  git diff --exit-code --stat -- $(STIMULI) || \
 	  { echo "generated stimuli differ from the committed ones"; exit 1; }; fi
 
-# every bench at the typical corner, then the results table
+# every bench at the typical corner, then the results tables of the front end and the lane
 run: setup stimuli netlists
 	@mkdir -p build
 	@signoff sim signoff/okarange_tia.toml $(BENCHES) --corner tt 2>&1 | tee build/run_tt.log; \
 	  status=$${PIPESTATUS[0]}; test $$status -eq 0 || exit $$status; \
-	  $(call show_table,build/run_tt.log)
+	  signoff sim signoff/okarange_lane.toml $(LANE_BENCHES) --corner tt 2>&1 | tee build/run_lane_tt.log; \
+	  status=$${PIPESTATUS[0]}; test $$status -eq 0 || exit $$status; \
+	  $(call show_table,build/run_tt.log); \
+	  $(call show_table,build/run_lane_tt.log)
 
 # datasheet and its plots from the last whole sign-off runs (make signoff first)
 # The bond-wire supply bench has no row, so signoff run leaves it out and it runs here.

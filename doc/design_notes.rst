@@ -610,3 +610,55 @@ signoff/okarange_tia.toml supply --corner tt`` with one group of the macro's loa
 old estimate gave -14.80 dB with 10 fF on ``vo`` (7.0 fF drawn), -14.63 dB with 6 fF on each output
 (3.1 and 4.3 fF drawn), -14.58 dB with 5 fF on ``vr`` (13.1 fF drawn), and -14.66 dB with every
 coupling from vdd to a signal or bias net moved to vss.
+
+Limiting amplifier, first cut
+-----------------------------
+
+The first cut of ``limamp`` meets every row of ``signoff/okarange_lane.toml`` at tt. The figures
+below come from trial decks at tt (the amplifier driven through 300 ohm of rppd a side into 50 fF
+a side) unless a lane run is named.
+
+The first loads were about 127 ohm, and the gain read -33 dB. Every rppd was then sized from
+260 ohm/sq and the heads of the kit's model. With three equal stages of 16 and 12 um pairs and a
+0.2 V drop on each load the chain gave 14.6 dB at 3.0 GHz. A pair's gain is held near gm/Id times
+its drop (about 1.7), and with g_m2 R_B near 1.5 the Cherry-Hooper feedback stayed weak, so R_F
+only traded gain for a little bandwidth. A 20 um first pair at 1.2 mA and a 0.35 V drop on the
+output pair's loads gave the gain back. Capacitors across x and y of each stage gained nothing in
+range H and cost range L up to 0.4 GHz, because the gain from x to y is about 1 there. Narrower
+pairs at a higher current density cost 5 dB, since each stage's gain goes about with (gm/Id)^2.
+
+The offset loop's OTA pair first took the front end's form, long and narrow, and sat 105 mV short
+of saturation under the outputs' common mode. The 0.35 V drop of the output pair puts lap and lan
+near 0.85 V, which gave the 8 um pair room for its drains. A correction tail of 26 uA gave a loop
+gain of 3, which fell to 0.02 with 11 mV at the input; 0.27 mA, a 12 um pair and 8 um OTA devices
+give 102 (range H) and 35 (range L). At 8.7 uA the OTA's loop crossed at 4 to 5 MHz, so it runs at
+0.6 uA into 12.7 pF of C_I. At 0.45 uA the loop gain fell to 80 and the offset spread to -2.63 to
++2.88 mV, against 2.5 mV. The correction tail drawn as four 4 um fingers carried a fifth less than
+one 16 um finger and cost the same loop gain, so it stays one finger. A 4 um correction pair with a
+2 um switch was 34 mV short of saturation at ss_cold, and 12 um for both cured it.
+
+The tails take a delta-VGS current of about 65 uA from the reference, which rises with temperature
+and falls as rppd rises. A bias PMOS widened from 8 to 20 um gave the ratio device its margin at
+ss_hot but raised every tail by 5 % (8.22 mW at tt), and the stage 3 tails then fell to -35 mV at
+ss_hot, so it was taken back.
+
+The rows la_gain and la_bw take lap - lan over the voltage at the amplifier's pins, with the
+300 ohm source, the 5 fF input wire and the 50 fF loads in place. The front end's own rows already
+hold the pole of its output resistance with 50 fF on each output, so a gain taken from the source
+would count that pole twice in the lane. The benches print the gain from the source beside it: at
+tt 18.33 dB at 2.85 GHz (range H) and 9.33 dB at 3.72 GHz (range L), against 3.04 and 4.09 GHz from
+the pins (``signoff sim signoff/okarange_lane.toml la_ac_h la_ac_l --corner tt``).
+
+The planted fault ``rf_switch_inverted`` (tests/faults) drives the R_F switches from an inverted
+range pin. Applied to a copy, it took la_gain_h to 9.33 dB at tt against 17 dB (``signoff sim
+signoff/okarange_lane.toml la_ac_h la_ac_l --corner tt`` on the copy). It is not listed as a
+[[fault]] yet, because la_gain_h misses on the clean design at ss_hot, and a fault must fail a row
+that passes without it.
+
+The lane's benches follow the front end's, with three differences. A signoff row judges one
+figure, and each PRBS amplitude is a bench of its own, so the function of each range is judged as
+two rows (lane_function_h_10u and lane_function_h_500u, and the same for range L). lane_noise_h
+divides the output noise of lap - lan by the lane's mid-band transimpedance, where the front end's
+noise_h takes ngspice's input-referred noise, which divides each frequency by its own gain; the
+bench prints both (1.04 and 1.15 uA rms at tt). la_offset runs both ranges in each sample and
+keeps the one of larger magnitude, because a row with a statistic takes one value a sample.

@@ -8,7 +8,10 @@ checked by simulation. Cases B1 to B7 came from a reading of the first build, an
 reading of the layout and model plan. Cases P1 to P7 came from runs and readings of the signed-off
 front end, and D1 to D5 from a reading of the plan beyond the specification. Cases F1 to F5 came
 from a reading and a clean-clone run of the supply and margin work, and E4 from a reading of the
-plan of the assembled macro (E1 to E3 and E5 concern the limiting amplifier, not built yet). Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
+plan of the assembled macro and the limiting amplifier, and G1 to G5 from a reading of the
+amplifier's plan with trial sweeps of single stages. E5 and G5 concern the lane's model, not built
+yet. The lane's figures come from the whole ``signoff run signoff/okarange_lane.toml`` of this
+revision, with the front end extracted and the amplifier as its schematic. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with all four blocks extracted from their layouts, unless another run is named.
 
 .. list-table::
@@ -380,3 +383,69 @@ this revision, with all four blocks extracted from their layouts, unless another
        ``tests/test_wire_loads.py`` holds the generator against a small extraction written in
        tests/cases/wire_loads, with known loads and failing inputs, and a [[rebuilt]] entry compares
        the committed include with a fresh build.
+   * - E1
+     - Three NMOS Cherry-Hooper stages cannot give 40 dB and 6 GHz at 1.14 V: headroom forces the
+       pairs near gm/Id 11, each load can drop only about 0.2 V, and six interstage poles near
+       4.5 GHz leave about 1.5 GHz.
+     - high
+     - The rows are set from trials of three-stage chains at the four corners: at least 17 dB and
+       3.0 GHz in range H, 9 dB and 4.0 GHz in range L. Every amplifier device meant to be
+       saturated is in the row la_headroom, found by its terminal nets in the lane.
+     - la_ac_h and la_ac_l at tt: 18.3 dB at 3.04 GHz and 9.33 dB at 4.09 GHz. At ss_hot the gain
+       falls to 16.0 and 7.9 dB, at ss_cold the bandwidths to 2.76 and 3.67 GHz, and la_headroom
+       reads 74.7 mV at tt but -59.4 mV at ss_hot; these rows are listed in ``signoff/pending``.
+   * - E2
+     - The 0.1 mV rms noise budget needs 9 to 13 mS a side, 100 to 150 fF of gate against the 50 fF
+       input budget; a pair that fits gives about 1.1 uA rms at the photodiode in range L.
+     - medium
+     - The first pair takes as much of its 50 fF as the gain allows (20 um at 1.2 mA, about 42 fF
+       with its wire), and the lane's noise is held by the row lane_noise_h (1.2 uA rms, range H).
+     - la_cin: 41.8 fF at tt, 43.1 fF at worst (ff_cold). lane_noise_h: 1.04 uA rms at tt and
+       1.12 uA rms at worst (ss_hot). The range L noise for the datasheet waits for the lane's
+       model.
+   * - E3
+     - Sharing ibias would split the front end's 50 uA reference and move the split when the
+       amplifier's diode is cut in power-down.
+     - high
+     - The amplifier takes its own reference pin, ibias_la, fed by a bench source of its own; the
+       front end's ibias stays its own.
+     - Every lane bench feeds ibias and ibias_la from separate sources (benches/lane_fixture.inc);
+       la_power and la_pd measure the amplifier's own vdd pin with both references fed apart.
+   * - G1
+     - The budget came from single stages loaded by copies of themselves at ss_cold only; into 50 fF
+       at every corner it fails, and the R_F fault would be judged by a row that the clean design
+       fails.
+     - high
+     - The rows come from the DC-coupled trial (17 dB at 3.0 GHz, 9 dB at 4.0 GHz, 8 mW at tt),
+       measured over the amplifier's pins while it is driven through 300 ohm of rppd a side into
+       50 fF a side. The fault ``rf_switch_inverted`` is written and armed only once la_gain_h
+       passes on the clean design.
+     - At tt every amplifier row is met (la_power 7.79 mW). la_gain_h misses at ss_hot (16.0 dB),
+       so the fault is not armed; applied to a copy it took la_gain_h to 9.33 dB at tt (design
+       notes, Limiting amplifier, first cut).
+   * - G2
+     - Five of six tails could not reach 50 mV of margin: they sat on the stages' 0.88 V less a VGS
+       near 0.74 V at ss_cold.
+     - high
+     - The stages' output common modes sit near 1.01 V at tt, the pairs near gm/Id 9, and every
+       amplifier device is in la_headroom, in the lane with the front end's real output common
+       mode.
+     - la_headroom: 74.7 mV at worst at tt; at ss_cold the least margin is above 50 mV, at ss_hot
+       the six tails keep only 8 to 26 mV and the bias ratio device -59.4 mV (listed in
+       ``signoff/pending``).
+   * - G3
+     - An 8 mV offset row would pass a sample that loses every bit of one polarity at 10 uA pp in
+       range L; a sense pair like the front end's OTA gives 6.0 to 9.5 mV.
+     - medium
+     - la_offset holds lap - lan within 2.5 mV at mean and 3 sigma; the OTA's input devices are
+       336 um^2 each, fourteen times the front end's, behind a low-pass that keeps their gates off
+       lap and lan; lane_10u_mismatch is a row in both ranges.
+     - la_offset: -2.28 to +2.44 mV at tt, -3.38 to +3.82 mV at ss_hot (listed in
+       ``signoff/pending``). lane_10u_mismatch_h and lane_10u_mismatch_l: no errors in any of 30 samples at tt.
+   * - G4
+     - An eye divided by the limited swing reads 13 to 26 % in range L even when perfect, because
+       range L does not limit at 100 uA pp.
+     - medium
+     - lane_eye_l divides the opening by lap - lan's own mid-band swing at 100 uA pp, as the
+       front end's eye row does.
+     - lane_eye_l: 98.4 % at tt and 96.8 % at worst (ss_cold).

@@ -27,6 +27,36 @@ SATURATED = [
     ("bias", "vbl branch sink", ("nb1", "ibias", "vss")),
     ("bias", "vbl branch source", ("vbl", "nb1", "vbsrc")),
 ]
+# the amplifier's devices meant to be saturated, in the lane
+AMPLIFIER = [
+    ("limamp", "stage 1 pair, x1n side", ("x1n", "inp", "tail1a")),
+    ("limamp", "stage 1 pair, x1p side", ("x1p", "inn", "tail1a")),
+    ("limamp", "stage 1 feedback pair, y1p side", ("y1p", "x1n", "tail1b")),
+    ("limamp", "stage 1 feedback pair, y1n side", ("y1n", "x1p", "tail1b")),
+    ("limamp", "stage 1 tail A", ("tail1am", "vbtail", "vss")),
+    ("limamp", "stage 1 tail B", ("tail1bm", "vbtail", "vss")),
+    ("limamp", "stage 2 pair, x2n side", ("x2n", "y1p", "tail2a")),
+    ("limamp", "stage 2 pair, x2p side", ("x2p", "y1n", "tail2a")),
+    ("limamp", "stage 2 feedback pair, y2p side", ("y2p", "x2n", "tail2b")),
+    ("limamp", "stage 2 feedback pair, y2n side", ("y2n", "x2p", "tail2b")),
+    ("limamp", "stage 2 tail A", ("tail2am", "vbtail", "vss")),
+    ("limamp", "stage 2 tail B", ("tail2bm", "vbtail", "vss")),
+    ("limamp", "stage 3 pair, x3n side", ("x3n", "y2p", "tail3a")),
+    ("limamp", "stage 3 pair, x3p side", ("x3p", "y2n", "tail3a")),
+    ("limamp", "stage 3 output pair, lap side", ("lap", "x3n", "tail3b")),
+    ("limamp", "stage 3 output pair, lan side", ("lan", "x3p", "tail3b")),
+    ("limamp", "stage 3 tail A", ("tail3am", "vbtail", "vss")),
+    ("limamp", "stage 3 tail B", ("tail3bm", "vbtail", "vss")),
+    ("limamp", "correction pair, x1p side", ("x1p", "ota", "auxtail")),
+    ("limamp", "correction pair, x1n side", ("x1n", "mirror", "auxtail")),
+    ("limamp", "correction tail", ("auxtailm", "vbtail", "vss")),
+    ("limamp", "OTA pair, diode side", ("mirror", "sensep", "otatail")),
+    ("limamp", "OTA pair, output side", ("ota", "sensen", "otatail")),
+    ("limamp", "OTA mirror output", ("ota", "mirror", "vdd")),
+    ("limamp", "OTA tail", ("otatailm", "vbtail", "vss")),
+    ("limamp", "bias ratio device", ("pgate", "ibias_la", "degen")),
+    ("limamp", "bias mirror output", ("vbtail", "pgate", "biassrc")),
+]
 RANGES = (("H", 1), ("L", 0))
 PHOTOCURRENTS_UA = (0, 250)
 
@@ -107,12 +137,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.headroom")
     parser.add_argument("--core", action="store_true",
                         help="tia_core alone, with a bench sink in place of the offset loop")
+    parser.add_argument("--lane", action="store_true",
+                        help="the amplifier's devices, in the lane")
     args = parser.parse_args(argv)
     root, run_dir, netlist, header = environment()
-    name = "headroom_core" if args.core else "headroom"
+    name = "headroom_core" if args.core else "la_headroom" if args.lane else "headroom"
 
     # find the saturated units in the netlists that the deck includes
-    if args.core:
+    if args.lane:
+        blocks = ("tia_core", "poststage", "offset_loop", "bias", "limamp")
+        expected = AMPLIFIER
+        top = CHAIN_TOP.format(fixture=os.path.join(root, "benches", "lane_fixture.inc"))
+    elif args.core:
         blocks = ("tia_core", "poststage", "bias")
         expected = [entry for entry in SATURATED if entry[0] == "tia_core"]
         top = CORE_TOP.format(sink=CORE_SINK_UA)
@@ -136,7 +172,7 @@ def main(argv=None):
     for range_name, current, drop, tail, rows in margins(values, units, args.core):
         progress(name, f"range {range_name}, {current} uA: R_B drop {drop:.1f} mV, "
                        f"post-stage tail {tail:.1f} mV")
-        if not args.core:
+        if not args.core and not args.lane:
             print(f"rb_drop_mv = {drop:.2f}")
             print(f"tail_mv = {tail:.2f}")
         for unit, vds, vdsat, margin in rows:

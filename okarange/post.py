@@ -48,12 +48,13 @@ def read_zt_mid(folder):
     return value
 
 
-def slice_raw(folder, name, stimulus):
+def slice_raw(folder, name, stimulus, nodes=("outp", "outn")):
     path = os.path.join(folder, name)
     data = read_raw(path)
     if data.complex_data or data.names[0] != "time":
         raise PostError(f"{path}: plot '{data.plotname}' is not a transient")
-    v = data["v(outp)"] - data["v(outn)"]
+    positive, negative = nodes
+    v = data[f"v({positive})"] - data[f"v({negative})"]
     result = slice_eye(data["time"], v, stimulus)
     progress(f"{name}: opening {result.opening_v * 1e3:.4g} mV at tau "
              f"{result.tau_s * 1e12:.4g} ps, {result.errors} errors, mean "
@@ -75,7 +76,7 @@ def run_eye(args, folder):
     stimulus = Stimulus(args.rate, args.periods, args.lead, args.edge)
     zt_mid = read_zt_mid(folder)
     progress(f"zt_mid_ohm {zt_mid:g} from run.log")
-    result = slice_raw(folder, args.raw[0], stimulus)
+    result = slice_raw(folder, args.raw[0], stimulus, args.nodes)
     return [
         ("opening_pct", check_figure("opening_pct", opening_pct(result.opening_v, zt_mid, args.ipp))),
         ("eye_tau_ps", check_figure("eye_tau_ps", result.tau_s * 1e12)),
@@ -87,7 +88,7 @@ def run_errors(args, folder):
     if not args.raw:
         raise PostError("errors needs at least one --raw")
     stimulus = Stimulus(args.rate, args.periods, args.lead, args.edge)
-    return [("errors", slice_raw(folder, name, stimulus).errors) for name in args.raw]
+    return [("errors", slice_raw(folder, name, stimulus, args.nodes).errors) for name in args.raw]
 
 
 def main(argv=None):
@@ -99,6 +100,8 @@ def main(argv=None):
     parser.add_argument("--ipp", type=float, help="peak-to-peak photocurrent, A (eye)")
     parser.add_argument("--lead", type=float, default=Stimulus.lead_s, help="lead-in, s")
     parser.add_argument("--edge", type=float, default=Stimulus.edge_s, help="edge time, s")
+    parser.add_argument("--nodes", nargs=2, default=["outp", "outn"], metavar=("POSITIVE", "NEGATIVE"),
+                        help="the differential pair to slice")
     parser.add_argument("--raw", action="append", default=[],
                         help="raw file, relative to SIGNOFF_DIR")
     args = parser.parse_args(argv)

@@ -168,3 +168,15 @@ def test_main_exits_non_zero_on_missing_device(monkeypatch, tmp_path, capsys):
         run_main("headroom", headroom.main)
     assert stop.value.code == 1
     assert "no device M5" in capsys.readouterr().err
+
+
+def test_every_amplifier_device_is_found_in_the_lane():
+    print("lane schematic: every saturated device of the amplifier, once a unit")
+    top = headroom.CHAIN_TOP.format(fixture=os.path.join(ROOT, "benches", "lane_fixture.inc"))
+    blocks = ("tia_core", "poststage", "offset_loop", "bias", "limamp")
+    flat = circuit(str(ROOT), block_netlists(str(ROOT), str(ROOT / "spice" / "limamp.spice"), blocks),
+                   top)
+    units = headroom.find_units(flat, headroom.AMPLIFIER)
+    print(f"{len(units)} units of {len(headroom.AMPLIFIER)} devices")
+    assert len(units) == len(headroom.AMPLIFIER)
+    assert all(unit.path.startswith("xdut.xchain.xla.") for unit in units)

@@ -3,9 +3,13 @@
 import subprocess
 import tomllib
 
+import pytest
+
 from conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "okarange_tia.toml"
+LANE = ROOT / "signoff" / "okarange_lane.toml"
+RUNS = [(CONFIG, "BENCHES"), (LANE, "LANE_BENCHES")]
 
 
 def make_variable(name):
@@ -34,19 +38,21 @@ def benches_read_at_tt(config):
             if "tt" in row.get("corners", ["tt"])}
 
 
-def test_make_run_holds_every_row_at_tt():
-    config = configuration(CONFIG)
-    listed = make_variable("BENCHES")
+@pytest.mark.parametrize("config_path, variable", RUNS)
+def test_make_run_holds_every_row_at_tt(config_path, variable):
+    config = configuration(config_path)
+    listed = make_variable(variable)
     read = benches_read_at_tt(config)
     print(f"rows at tt read {len(read)} benches: {sorted(read)}")
     assert read, "no row found in the configuration"
     assert not read - set(listed), f"make run leaves out {sorted(read - set(listed))}"
 
 
-def test_make_run_names_real_benches():
-    config = configuration(CONFIG)
+@pytest.mark.parametrize("config_path, variable", RUNS)
+def test_make_run_names_real_benches(config_path, variable):
+    config = configuration(config_path)
     names = {bench["name"] for bench in config["bench"]}
-    listed = make_variable("BENCHES")
+    listed = make_variable(variable)
     assert len(listed) == len(set(listed)), "a bench is listed twice"
     assert not set(listed) - names, f"no such bench: {sorted(set(listed) - names)}"
 

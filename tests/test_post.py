@@ -228,3 +228,69 @@ def test_prbs_bench_bad_input(tmp_path, simulated):
         prbs_bench.count_errors(str(folder), "h", "10u")
     with pytest.raises(prbs_bench.BenchError):
         prbs_bench.figures({})
+
+
+@pytest.fixture(scope="module")
+def lane_simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lane")
+    write_pwl_include(folder / "prbs_errors.inc", ERRORS)
+    run_ngspice(CASES / "post_nodes.cir", folder, "lane.log")
+    return folder
+
+
+def test_nodes_pick_the_pair(tmp_path, lane_simulated):
+    folder = run_folder(tmp_path, lane_simulated, ("lane_two.raw",))
+
+    # outp - outn carries the 20 mV offset, lap - lan has none
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "2",
+                         "--raw", "lane_two.raw")
+    assert done.returncode == 0
+    assert figures == [("errors", 63)]
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "2",
+                         "--nodes", "lap", "lan", "--raw", "lane_two.raw")
+    assert done.returncode == 0
+    assert figures == [("errors", 0)]
+
+
+def test_nodes_eye(tmp_path, lane_simulated):
+    folder = run_folder(tmp_path, lane_simulated, ("lane_two.raw",))
+
+    # gain 5 after 1 kohm with its 80 ps pole, at 100 MHz
+    zt_mid = 5e3 / math.hypot(1, 2 * math.pi * 100e6 * 80e-12)
+    (folder / "run.log").write_text(f"zt_mid_ohm = {zt_mid:.6g}\n")
+    done, figures = post(folder, "eye", "--rate", "2.5e9", "--periods", "2", "--ipp", "10e-6",
+                         "--nodes", "lap", "lan", "--raw", "lane_two.raw")
+    assert done.returncode == 0
+    values = dict(figures)
+    data = read_raw(folder / "lane_two.raw")
+    result = slice_eye(data["time"], data["v(lap)"] - data["v(lan)"], ERRORS)
+    assert values["opening_pct"] == pytest.approx(
+        100 * result.opening_v / (float(f"{zt_mid:.6g}") * 10e-6), rel=1e-5)
+    assert values["opening_pct"] > 95
+    assert values["eye_errors"] == 0
+
+
+def test_nodes_one_period(tmp_path, lane_simulated):
+    folder = run_folder(tmp_path, lane_simulated, ("lane_one.raw",))
+
+    # a run stopped four bits after the first period is judged on that period
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "1",
+                         "--nodes", "lap", "lan", "--raw", "lane_one.raw")
+    assert done.returncode == 0
+    assert figures == [("errors", 0)]
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "1",
+                         "--raw", "lane_one.raw")
+    assert done.returncode == 0
+    assert figures == [("errors", 63)]
+
+    # two periods do not fit in it
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "2",
+                         "--nodes", "lap", "lan", "--raw", "lane_one.raw")
+    assert failed_quietly(done, figures, "outside the data")
+
+
+def test_nodes_missing(tmp_path, lane_simulated):
+    folder = run_folder(tmp_path, lane_simulated, ("lane_two.raw",))
+    done, figures = post(folder, "errors", "--rate", "2.5e9", "--periods", "2",
+                         "--nodes", "lap", "lax", "--raw", "lane_two.raw")
+    assert failed_quietly(done, figures, "v(lax)")

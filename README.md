@@ -20,11 +20,21 @@ The input is a regulated cascode. M5 is the common-gate input device and M1 a co
  tail, M_P and the vbl branch of the bias.
 ```
 
+The lane joins the front end to a limiting amplifier, `limamp`, which removes every offset ahead of the slicer and adds gain in range H. It is three DC-coupled Cherry-Hooper stages of NMOS pairs with rppd loads, whose feedback resistors R_F switch with `rng_h`, with tails from a bias of its own fed by `ibias_la`. Its own DC-offset loop senses lap and lan through an rhigh and cap_cmim low-pass, integrates on C_I with a five-transistor OTA of large input devices, and steers a correction pair that shares the first stage's loads. The amplifier is a first cut: it is a schematic, not drawn yet.
+
+```
+                                    limamp
+  in --> tia_top --outp/outn--+--> CH stage 1 --> CH stage 2 --> CH stage 3 --+--> lap, lan
+         (front end)   5 fF   |    ^ R_F switched by rng_h in every stage     |    (50 fF each)
+                      a side  |    |                                          |
+                              |    +-- correction pair <-- C_I, OTA <-- rhigh/cmim <-- lapl, lanl
+```
+
 ## Status
 
-Every block is a transistor schematic and is drawn: `tia_core` (the input stage, its replica and both loads), the post-stage, the offset loop and the bias. The macro `tia_top` joins the four drawn blocks in metal, with its pins on the boundary, damped decoupling in its free area and a LEF abstract (`lef/tia_top.lef`). The whole chain works at all four corners, and every row is met with all four blocks extracted from their layouts and the wiring between them taken from the macro's extraction. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection, a margin over each main limit, and a power-down mode: with `pd` high the IP draws under 2 uA from its vdd pin, even at 85 C and 1.26 V, keeps a path to vss for the light and wakes up in microseconds. The IP has no logic: `rng_h` and `pd` drive switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
+Every block of the front end is a transistor schematic and is drawn: `tia_core` (the input stage, its replica and both loads), the post-stage, the offset loop and the bias. The limiting amplifier `limamp` is a first-cut transistor schematic, joined to the front end in the lane. The macro `tia_top` joins the four drawn blocks in metal, with its pins on the boundary, damped decoupling in its free area and a LEF abstract (`lef/tia_top.lef`). The whole chain works at all four corners, and every row is met with all four blocks extracted from their layouts and the wiring between them taken from the macro's extraction. The Python model is fitted to the transistors at every corner and its own figures meet the specification's limits. Beyond the specification, the project's own rows hold supply rejection, a margin over each main limit, and a power-down mode: with `pd` high the IP draws under 2 uA from its vdd pin, even at 85 C and 1.26 V, keeps a path to vss for the light and wakes up in microseconds. The IP has no logic: `rng_h` and `pd` drive switches and a few transistor-level inverters inside the analog blocks, so there is no logic bench, reset test or OpenROAD flow.
 
-Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for all six configurations: one for each drawn block (`signoff/tia_core.toml`, `poststage.toml`, `offset_loop.toml` and `bias.toml`), one for the macro (`signoff/tia_top.toml`: DRC, LVS, extraction, the LEF abstract and its range L bandwidth) and `signoff/okarange_tia.toml` (the whole front end). Four stretch rows are missed and stay listed in `signoff/pending`, which CI prints, together with the parts not built yet: the limiting amplifier with the lane that joins it to the front end.
+Only `SIGNOFF PASS` from the sign-off command is signed off. The last whole runs gave `SIGNOFF PASS` for six configurations: one for each drawn block (`signoff/tia_core.toml`, `poststage.toml`, `offset_loop.toml` and `bias.toml`), one for the macro (`signoff/tia_top.toml`: DRC, LVS, extraction, the LEF abstract and its range L bandwidth) and `signoff/okarange_tia.toml` (the whole front end). The lane's configuration, `signoff/okarange_lane.toml`, ends in `SIGNOFF OPEN`: its first-cut amplifier meets every row at tt and misses six at other corners. Those rows, four stretch rows of the front end and the bias, and a planted fault not armed yet stay listed in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the user guide to the IP, with every figure, its source and its run.
 
@@ -74,6 +84,29 @@ The figures below come from the whole `signoff run signoff/okarange_tia.toml` of
 | R_in at the band edge (stretch) | <= 60 ohm | 76.5 ohm (H), 93.8 ohm (L) | ss_hot | missed |
 | bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 19 of 30 samples | missed |
 
+The lane's rows, from the whole `signoff run signoff/okarange_lane.toml` of this revision, at tt: the front end's four blocks are extracted from their layouts and the amplifier is its schematic. The run ends in `SIGNOFF OPEN`. Every row is met at tt, and six rows that miss at other corners are listed in `signoff/pending` with their figures (la_gain_h and la_gain_l at ss_hot, la_bw_h and la_bw_l at ss_cold and ss_hot, la_headroom and la_offset at ss_hot). The limits are the project's own.
+
+| row | limit | tt | status at tt |
+|---|---|---|---|
+| amplifier gain, range H, over its pins, from 300 ohm a side into 50 fF a side | >= 17 dB | 18.3 dB | met |
+| amplifier bandwidth, range H | >= 3.0 GHz | 3.04 GHz | met |
+| amplifier gain, range L | >= 9 dB | 9.33 dB | met |
+| amplifier bandwidth, range L | >= 4.0 GHz | 4.09 GHz | met |
+| amplifier input capacitance a side at 1 GHz, 5 fF of wire included | <= 50 fF | 41.8 fF | met |
+| saturation margin of every amplifier device, in the lane, 0 and 250 uA | >= 50 mV | 74.7 mV | met |
+| amplifier offset loop phase margin | >= 60 deg | 105.0 deg | met |
+| lane low corner at lap - lan | <= 1 MHz | 0.65 MHz | met |
+| lap - lan offset, mean and 3 sigma, 30 seeds | within 2.5 mV | -2.28 to +2.44 mV | met |
+| amplifier power, range L | <= 8 mW | 7.79 mW | met |
+| bit errors at lap - lan, 10 and 500 uA pp, both ranges | 0 | 0 | met |
+| bit errors at 10 uA pp across 30 mismatch samples, range H | 0 | 0 | met |
+| the same, range L (stretch) | 0 | 0 | met |
+| vertical eye at lap - lan, range L, 5 Gb/s, 100 uA pp | >= 60 % | 98.4 % | met |
+| lane input noise, range H, 10 MHz to 2 GHz | <= 1.2 uA rms | 1.04 uA rms | met |
+| lane start-up | <= 20 us | 6.6 us | met |
+| amplifier vdd current with pd high, also at 85 C and 1.26 V | <= 1 uA | 0.125 uA | met |
+| lane wake-up | <= 20 us | 8.8 us | met |
+
 Every block passes DRC and LVS in its own configuration, which also holds one row on the block alone at tt, ss_cold and ff_cold. The areas and row figures below come from those `signoff run`s of this revision, on the extracted blocks. Alone the blocks take 37083 um^2, of which the cap_cmim plates take 56 %. The pictures are written by `make layout-picture`.
 
 | block | outline | area | row on the block alone, worst of its three corners |
@@ -111,12 +144,23 @@ The input node and the gate of M5 sit at the levels below (bench `op_point` in `
 | outp, outn | differential output, outp - outn rises with photocurrent. The output offset is up to 15 mV untrimmed, which is more than half the swing at 10 uA pp (about 1.8 mV), so the next stage must remove the offset before it slices. |
 | vdd, vss | 1.14 to 1.26 V supply, on straps along the right and left sides. Referred to the input, 10 mV of ripple from 100 MHz to 2 GHz moves the output as far as up to 9.91 uA of photocurrent in range L, and 12.48 uA through a bond wire of 1 nH and 0.5 ohm with the macro's own 7.7 pF of damped decoupling (datasheet, Supply rejection: the whole run and its supply_bond run), so keep the supply quiet or decouple it further. |
 
+The amplifier's pins:
+
+| pin | use |
+|---|---|
+| inp, inn | from outp and outn of the front end |
+| lap, lan | limited differential output, into 50 fF a side |
+| lapl, lanl | inputs of the amplifier's offset loop, joined to lap and lan in `spice/lane.spice`; the open-loop bench breaks the loop there |
+| rng_h, pd | the front end's range and power-down pins. With pd high the amplifier draws at most 0.56 uA from its vdd pin (ff process at 85 C and 1.26 V, whole lane run) |
+| ibias_la | the amplifier's own 50 uA reference current, sunk by the block, apart from the front end's ibias |
+| vdd, vss | the same supply as the front end |
+
 ## Using the project
 
 The project needs ngspice 45, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`, which is installed on the project's machines and judges every figure against the specification's limits. Two commands do all the set-up on a fresh machine:
 
 ```
-make run     # installs the Python packages, draws and extracts the blocks, simulates every bench at tt, prints the results table
+make run     # installs the Python packages, draws and extracts the blocks, simulates every bench of the front end and the lane at tt, prints both results tables
 make test    # the CI check: draws and extracts the blocks, pytest, then signoff run on every configuration in signoff/, then the open items
 ```
 
@@ -133,12 +177,12 @@ Records too long for CI are make targets that write their results, failures incl
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias, and tia_top.spice, whose tia_chain joins them with the generated wire loads of tia_wires.spice; tia_macro.spice is the macro as drawn, for its LVS |
+| spice/ | one subcircuit a block: tia_core, poststage, offset_loop, bias and limamp, tia_top.spice, whose tia_chain joins the front end's blocks with the generated wire loads of tia_wires.spice, and lane.spice, which joins tia_top and limamp; tia_macro.spice is the macro as drawn, for its LVS |
 | benches/ | ngspice testbenches, one for each figure, and the generated PRBS7 sources |
 | layout/ | the Magic script of each drawn block and of the macro, with the geometry helpers they share, the step that adds EXTBlock and nSD, the merge of parallel fingers in the extracted netlists, the wire loads between blocks from the macro's extraction (wire_loads.py), and the layout picture script |
 | lef/ | the macro's LEF abstract, generated by layout/tia_top.tcl |
 | okarange/ | raw-file reader, PRBS stimuli, eye slicer, bench post-processing, the command benches headroom, rgc and op_point, which find devices by their terminal nets, the PRBS bench (prbs_bench.py, one ngspice run per amplitude, side by side), the supply ripple referred to the input (supply.py), the behavioural model (model.py) with its bench (model_bench.py) and records, and the datasheet and record writers |
-| signoff/ | the sign-off configurations (the whole front end, each drawn block and the macro), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the whole front end, each drawn block, the macro and the lane), the locked limits and the list of open items |
 | tests/ | pytest cases, their inputs in tests/cases/ and planted-fault patches in tests/faults/ |
 | doc/ | design, layout and crossing notes, the review table, the failures met on the way, and the plots |
 
