@@ -43,17 +43,21 @@ run: setup stimuli netlists
 	  $(call show_table,build/run_lane_tt.log)
 
 # datasheet and its plots from the last whole sign-off runs (make signoff first)
-# The bond-wire supply bench has no row, so signoff run leaves it out and it runs here.
+# The bond-wire supply bench and the photodiode capacitance sweep have no row, so signoff run
+# leaves them out and they run here.
 SIGNOFF_RUN := build/signoff/okarange_tia
 BOND_RUN := build/signoff/supply_bond
+PD_CAP_RUN := build/signoff/pd_cap
 datasheet:
 	@for report in $(SIGNOFF_RUN) $(LAYOUTS:%=build/signoff/%) build/signoff/tia_top; do \
 	  test -f $$report/report.json || \
 	  { echo "no sign-off run in $$report, run make signoff first"; exit 1; }; done
 	signoff sim signoff/okarange_tia.toml supply_bond --corner tt,ss_cold,ss_hot,ff_cold --out $(BOND_RUN)
-	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --bond $(BOND_RUN)/spec --out doc
+	signoff sim signoff/okarange_tia.toml pd_cap --corner ss_hot,ff_cold --out $(PD_CAP_RUN)
+	$(PYTHON) -m okarange.plots $(SIGNOFF_RUN)/spec --bond $(BOND_RUN)/spec --pd-cap $(PD_CAP_RUN)/spec \
+	  --out doc
 	$(PYTHON) -m okarange.datasheet $(SIGNOFF_RUN) --blocks build/signoff --bond $(BOND_RUN) \
-	  --out doc/datasheet.rst
+	  --pd-cap $(PD_CAP_RUN) --out doc/datasheet.rst
 
 # long-PRBS eyes and sensitivity of the model at tt, outside CI
 MODEL_RUN := signoff sim signoff/okarange_tia.toml model --corner tt --samples 0 --out build/signoff/model_tt

@@ -1,5 +1,5 @@
 okarange-tia supply rejection, both ranges
-.param rng=1
+.param rng=1 kcat=0 rcat=1m ccat=1f
 .include spice/tia_top.spice
 
 * ripple on the supply alone
@@ -17,7 +17,11 @@ Rrng rng rng_h 1k
 Vpd pdlevel 0 0
 Rpd pdlevel pd 1k
 
-Cpd in 0 250f
+* photodiode cathode: quiet for the rows, then on vdd, then through a 200 ohm and 20 pF filter
+Ecat catsrc 0 vdd 0 {kcat}
+Rcat catsrc cat {rcat}
+Ccat cat 0 {ccat}
+Cpd in cat 250f
 Cloadp outp 0 50f
 Cloadn outn 0 50f
 XDUT vdd 0 in rng_h pd ibias outp outn tia_top
@@ -29,6 +33,9 @@ save v(outp) v(outn)
 * range H then range L
 foreach range 1 0
   alterparam rng=$range
+  alterparam kcat=0
+  alterparam rcat=1m
+  alterparam ccat=1f
   reset
   op
   ac dec 40 10k 5g
@@ -41,6 +48,45 @@ foreach range 1 0
   echo "range $range"
   echo "lf_db = $&lf_db"
   echo "hf_db = $&hf_db"
+  let gain_own = v(outp) - v(outn)
+  set ownplot = $curplot
+
+* transimpedance on the same points, the ripple off
+  alter @vdd[acmag] = 0
+  alter @ipd[acmag] = 1
+  ac dec 40 10k 5g
+  let zt = v(outp) - v(outn)
+  set ztplot = $curplot
+  alter @ipd[acmag] = 0
+  alter @vdd[acmag] = 1
+
+* the cathode on vdd, then through the filter
+  alterparam kcat=1
+  reset
+  op
+  ac dec 40 10k 5g
+  let gain_vdd = v(outp) - v(outn)
+  set vddplot = $curplot
+  alterparam rcat=200
+  alterparam ccat=20p
+  reset
+  op
+  ac dec 40 10k 5g
+  let gain_rc = v(outp) - v(outn)
+
+* photocurrent per 10 mV of ripple, 100 MHz to 2 GHz, as figures with no row
+  let zt = {$ztplot}.zt
+  let iin_own = 1e6*0.01*abs({$ownplot}.gain_own/zt)
+  let iin_vdd = 1e6*0.01*abs({$vddplot}.gain_vdd/zt)
+  let iin_rc = 1e6*0.01*abs(gain_rc/zt)
+  write supply_input_{$range}.raw iin_own iin_vdd iin_rc
+  meas ac own_hf_ua max iin_own from=100meg to=2g
+  meas ac cathode_vdd_hf_ua max iin_vdd from=100meg to=2g
+  meas ac cathode_rc_hf_ua max iin_rc from=100meg to=2g
+  echo "own_hf_ua = $&own_hf_ua"
+  echo "cathode_vdd_hf_ua = $&cathode_vdd_hf_ua"
+  echo "cathode_rc_hf_ua = $&cathode_rc_hf_ua"
+  alterparam kcat=0
 end
 .endc
 .end

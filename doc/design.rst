@@ -100,8 +100,8 @@ difference to 5 %. At tt (``make run``):
 ====================  =============  ===========
 quantity              equation       .ac
 ====================  =============  ===========
-R_in at 10 MHz        18.24 ohm      17.99 ohm
-input pole            23.33 GHz      23.88 GHz
+R_in at 10 MHz        18.08 ohm      17.82 ohm
+input pole            23.53 GHz      24.09 GHz
 ====================  =============  ===========
 
 The operating point behind them is g_m5 = 12.5 mS, g_mb5 = 1.25 mS, g_ds5 = 0.67 mS, g_m1 = 7.14 mS,
@@ -111,8 +111,8 @@ the wiring 33 fF of C_g5. Over the four corners of the whole run, R_in and the p
 1.7 % and 2.4 %.
 
 The booster's own pole, G_B/(2 pi C_g5), sits near 1 GHz, so R_in rises above it. The stretch row
-for R_in at the band edge (60 ohm) is missed for this reason, at 46 to 94 ohm over the four corners
-and both ranges, and met only in range H at tt (59.6 ohm) and ff_cold. The design notes give three attempts.
+for R_in at the band edge (60 ohm) is missed for this reason, at 46 to 93 ohm over the four corners
+and both ranges, and met only in range H at tt (59.3 ohm) and ff_cold. The design notes give three attempts.
 
 Operating point
 ---------------
@@ -122,31 +122,30 @@ Bench ``op_point`` (``make run``), tt, 1.2 V, 27 C, no photocurrent:
 ======================  =========  =========
 quantity                range H    range L
 ======================  =========  =========
-in                      0.385 V    0.386 V
-g5                      0.896 V    0.892 V
-vo                      0.978 V    1.084 V
-vr                      0.978 V    1.084 V
+in                      0.384 V    0.385 V
+g5                      0.897 V    0.893 V
+vo                      0.973 V    1.082 V
+vr                      0.973 V    1.082 V
 output common mode      1.008 V    1.001 V
-post-stage tail node    0.400 V    0.489 V
-I5 (M5)                 1.127 mA   1.128 mA
-I1 (M1)                 0.490 mA   0.497 mA
-I_S (M_S)               1.026 mA   1.026 mA
-I_C (M_C)               102 uA     102 uA
-post-stage tail         1.45 mA    1.51 mA
-supply current          3.58 mA    3.64 mA
+post-stage tail node    0.397 V    0.487 V
+I5 (M5)                 1.148 mA   1.149 mA
+I1 (M1)                 0.488 mA   0.495 mA
+I_S (M_S)               1.025 mA   1.026 mA
+I_C (M_C)               123 uA     123 uA
+post-stage tail         1.45 mA    1.50 mA
+supply current          3.61 mA    3.67 mA
 ======================  =========  =========
 
-I_C settles at 102 uA, while the offset loop's balance point (OTA output equal to its mirror voltage)
-gives about 120 uA. The replica's I_C0/4 sink is short by about as much, because the bias block's vbl
-branch gives 85 % of its design current at tt (design notes, Bias mirror ratio). The difference is a
-small systematic part of the output offset.
+I_C settles at 123 uA, near the offset loop's balance point (OTA output equal to its mirror voltage)
+at about 120 uA, since the bias block's vbl branch gives about 103 % of its design current at tt
+(design notes, Bias mirror ratio, third attempt).
 
 The bench ``headroom`` finds every device meant to be saturated by its terminal nets, unit by unit
 on the extracted blocks, and prints VDS - VDS,sat for each in both ranges, at 0 and at 250 uA of DC
-photocurrent with the offset loop settled. The whole run's smallest margin is 72.0 mV, on the
-post-stage tail at ss_hot, range H, behind its power-down switch, and next 75.9 mV on the output side
-of the OTA pair at ss_cold with 250 uA, where the loop sinks about 370 uA. The drop across R_B and
-its switch is 134 mV at ss_cold and 304 mV at tt.
+photocurrent with the offset loop settled. The whole run's smallest margins are 67.7 mV on the OTA
+tail of the offset loop (ss_hot, range L, 250 uA), which carries a fifth more current since the vbl
+branch was corrected, and 67.8 mV on the post-stage tail behind its power-down switch (ss_hot, range
+H). The drop across R_B and its switch is 132 mV at ss_cold and 303 mV at tt.
 
 Post-stage
 ----------
@@ -154,7 +153,7 @@ Post-stage
 The pair runs at 0.75 mA a side with gm/Id near 11 and rppd loads of about 270 ohm, a differential
 gain near 2. Its vr input comes through 50 kohm of rhigh and 2.2 pF, a pole near 1.5 MHz, so the
 replica's noise and the filter resistor's own noise stay out of the band. The tail is 30 units of the
-bias diode (1.5 mA) and keeps 72.0 mV of margin at worst behind its power-down switch (ss_hot, ``headroom``, whole run).
+bias diode (1.5 mA) and keeps 67.8 mV of margin at worst behind its power-down switch (ss_hot, ``headroom``, whole run).
 
 The filter capacitor returns to a node ``vret`` that follows vdd, so that ``vrf`` carries the same
 supply ripple as ``vo`` and the pair rejects it. Three parts shape that return.
@@ -177,8 +176,8 @@ Supply rejection
 Bench ``supply`` puts an AC source on vdd alone, feeds the photocurrent (50 uA) and the reference
 from a quiet supply of their own, and prints the largest gain from vdd to outp - outn over 100 kHz
 to 100 MHz and over 100 MHz to 2 GHz in each range. The project's rows hold them to -20 dB (supply_lf)
-and -6 dB (supply_hf, stretch) at every corner. The whole run gives -24.0 dB at worst (ss_cold, range
-H, near 250 kHz, where the offset loop is crossing over) and -14.6 dB at worst above 100 MHz (tt,
+and -6 dB (supply_hf, stretch) at every corner. The whole run gives -21.4 dB at worst (ss_cold, range
+H, near 300 kHz, where the offset loop is crossing over) and -14.6 dB at worst above 100 MHz (tt,
 range L).
 
 .. image:: supply_rejection.png
@@ -193,7 +192,7 @@ resonates with the IP's capacitance on vdd between 1.5 and 2.2 GHz, where the pi
 2.4 dB at most, and the figure from 100 MHz to 2 GHz rises to 12.5 uA (``make datasheet`` runs it at
 the four corners).
 
-The remaining peak near 250 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
+The remaining peak near 300 kHz in range H comes from M_P. Its 1600 um of gate overlaps the mirror
 diode, so the OTA output follows vdd with 0.955 of the ripple and M_P's current moves between the
 loop's crossing and the mirror filter's pole. The design notes give the trials.
 
@@ -210,7 +209,7 @@ The integrator C_I (5.2 pF) returns to vdd, so that M_P's source-gate voltage ho
 moves. It then holds the OTA output at vdd as the supply rises, with M_P off. A PMOS switch joins the
 OTA output to its mirror node, the voltage at which M_P carries its balance current, while M_P's
 mirror diode carries no current. Two inverters open it as soon as the diode conducts, and hold its
-gate at vdd while the loop runs. Bench ``startup`` gives 1.1 to 4.3 us over the four corners and
+gate at vdd while the loop runs. Bench ``startup`` gives 1.0 to 4.8 us over the four corners and
 both ranges (whole run), against 20 us.
 
 Bench ``stab_loop`` opens the loop differentially at the loop inputs of ``tia_chain``. In the whole
@@ -224,8 +223,8 @@ Booster loops
 Bench ``stab_rgc`` opens the main loop at ``ins`` and the replica loop at ``inrs`` with a series
 voltage source. The gate of M1 loads the break point with about 75 fF against an ``in`` node of
 under 100 ohm, so the error of voltage injection is small at the crossing. In the whole run the
-main loop crosses at 2.4 to 4.4 GHz with at least 71.7 degrees (ff_cold, range L), and the replica
-with at least 95.0 degrees.
+main loop crosses at 2.3 to 4.4 GHz with at least 73.3 degrees (ff_cold, range L), and the replica
+with at least 95.9 degrees.
 
 Noise
 -----
@@ -282,8 +281,8 @@ current, so its mirror diode sits at vss and the start-up switch joins the OTA o
 mirror node, as at start-up. A sink of about 0.25 uA from vbn, on only in power-down, keeps the
 mirror diodes biased, so C_I holds M_P's gate about 80 mV from its balance point, where M_P carries
 a seventh of its balance current. When pd falls, the loop resumes from there: ``wake_up`` takes 0.3 to
-2.9 us without light and 2.2 to 7.1 us with 250 uA, which the loop must take over from M_P's
-starting current (whole run, both ranges, four corners).
+6.1 us over both ranges with no light and with 250 uA, which the loop must take over from M_P's
+starting current (whole run, four corners).
 
 Layout
 ------
@@ -303,7 +302,7 @@ block           outline          area          wiring      row on the block alon
 tia_core        34.6 x 70.1 um   2421 um^2     227 fF      headroom_core, 166.8 mV or more
 poststage       89.2 x 74.7 um   6660 um^2     272 fF      post_bw, 6.88 GHz or more
 offset_loop     198.5 x 124.3 um 24659 um^2    1011 fF     loop_offset, 0.26 mV at most
-bias            65.1 x 51.4 um   3343 um^2     33 fF       sink_bias, 4.7 % at most
+bias            65.1 x 51.4 um   3343 um^2     42 fF       sink_bias, 4.7 % at most
 ==============  ===============  ============  ==========  ====================================
 
 The areas and wiring come from ``signoff run`` of each block's configuration, and each row's figure
@@ -405,14 +404,15 @@ for the systematic offset.
 Bias
 ~~~~
 
-The 50 um filter capacitor of ``vbs`` fills the right-hand side. The column beside it holds the two
-NMOS rows D XMB1 D and D XMB0 D, the PMOS row D XMB2 XMB3 D with XMBS beside it, the vbl diode, and the
-rppd and rhigh, one above the other. XMB0 stays one finger of 5 um, the finger of the sinks it biases
-(the post-stage tail has the same, M_S 6.25 um). The plan puts the bias units in one row, but XMB0 (one 5 um finger) and XMB1
-(one 1 um finger) share no unit, so each sits in a row of its own between two dummies. The row ``sink_bias`` loads ``vbn`` and ``vbs`` with
-one such finger each at 0.4 V and holds their current within 10 % of ibias (4.7 % at most, ss_cold).
-The vbl branch delivers 70 to 95 % of its fifth (stretch row ``vbl_ratio``, design notes, Bias
-mirror ratio).
+The 50 um filter capacitor of ``vbs`` fills the right-hand side. The column beside it holds one NMOS
+row of nine 5 um / 0.5 um fingers, which holds the reference XMB0 and the vbl sink (three fingers in
+parallel on top of four in series) with a dummy at each end, the PMOS row D XMB2 XMB3 D with XMBS
+beside it, the vbl diode, and the rppd and rhigh, one above the other. XMB0 stays one finger of 5 um,
+the finger of the sinks it biases (the post-stage tail has the same, M_S 6.25 um), and the vbl sink
+is built from the same finger, so that its ratio holds over corners. The row ``sink_bias`` loads
+``vbn`` and ``vbs`` with one such finger each at 0.4 V and holds their current within 10 % of ibias
+(4.7 % at most, ss_cold), and the stretch row ``vbl_ratio`` holds the vbl branch within 10 % of a
+fifth (-3.8 to +5.5 % over the block's corners, design notes, Bias mirror ratio, third attempt).
 
 Bandwidth at ss_hot, the worst corner for both ranges, with every block a schematic (``signoff sim
 signoff/okarange_tia.toml ac_h ac_l --corner ss_hot --schematic --samples 0``, no wire loads inside
@@ -422,12 +422,12 @@ the blocks) and with every block extracted (whole run):
 range    schematic  extracted  limit
 =======  =========  =========  =========
 H        3.35 GHz   2.72 GHz   2.0 GHz
-L        4.67 GHz   3.92 GHz   3.5 GHz
+L        4.67 GHz   3.94 GHz   3.5 GHz
 =======  =========  =========  =========
 
-Range L keeps 12.1 % of margin over the specification's limit, and 1.9 % over the project's own 3.85
+Range L keeps 12.5 % of margin over the specification's limit, and 2.2 % over the project's own 3.85
 GHz. With the core alone extracted it read 3.99 GHz, so the drawn post-stage and offset loop, with the
-wiring between the blocks, took 1.7 % of it (the post-stage's pair and its wiring on ``vo``, and 4.3 fF of the offset loop's wiring on
+wiring between the blocks, took 1.3 % of it (the post-stage's pair and its wiring on ``vo``, and 4.3 fF of the offset loop's wiring on
 ``in``). The power-down switches had taken it from 4.01 GHz (design notes, Power-down). ``g5`` costs
 the most bandwidth for each fF, and the design notes list what was tried to cut it and how the input stage was resized for margin.
 
@@ -454,5 +454,5 @@ with capacitance to a node inside a block lumped to vss (``layout/wire_loads.py`
 includes them (``spice/tia_wires.spice``), so the open-loop benches keep their break ports. In all
 they put 10.9 fF on ``in``, 7.0 fF on ``vo``, 13.1 fF on ``vr``, 3.1 fF on outp and 4.3 fF on outn,
 where the estimates before the macro gave 5, 10, 5, 6 and 6 fF. The macro's own row
-(``signoff/tia_top.toml``, the whole macro extracted) reads a range L bandwidth of 3.93 GHz at
-ss_hot, and the whole run with the generated loads 3.92 GHz.
+(``signoff/tia_top.toml``, the whole macro extracted) reads a range L bandwidth of 3.94 GHz at
+ss_hot, and the whole run with the generated loads 3.94 GHz.

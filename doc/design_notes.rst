@@ -616,7 +616,8 @@ Limiting amplifier, first cut
 
 The first cut of ``limamp`` meets every row of ``signoff/okarange_lane.toml`` at tt. The figures
 below come from trial decks at tt (the amplifier driven through 300 ohm of rppd a side into 50 fF
-a side) unless a lane run is named.
+a side) unless a lane run is named; its correction pair and OTA mirror changed once more after
+them (see Bias mirror ratio, third attempt).
 
 The first loads were about 127 ohm, and the gain read -33 dB. Every rppd was then sized from
 260 ohm/sq and the heads of the kit's model. With three equal stages of 16 and 12 um pairs and a
@@ -645,12 +646,12 @@ ss_hot, so it was taken back.
 The rows la_gain and la_bw take lap - lan over the voltage at the amplifier's pins, with the
 300 ohm source, the 5 fF input wire and the 50 fF loads in place. The front end's own rows already
 hold the pole of its output resistance with 50 fF on each output, so a gain taken from the source
-would count that pole twice in the lane. The benches print the gain from the source beside it: at
-tt 18.33 dB at 2.85 GHz (range H) and 9.33 dB at 3.72 GHz (range L), against 3.04 and 4.09 GHz from
-the pins (``signoff sim signoff/okarange_lane.toml la_ac_h la_ac_l --corner tt``).
+would count that pole twice in the lane. The benches print the gain from the source beside it: in
+the whole lane run at tt, 18.25 dB at 2.83 GHz (range H) and 9.25 dB at 3.69 GHz (range L), against
+3.02 and 4.05 GHz from the pins.
 
 The planted fault ``rf_switch_inverted`` (tests/faults) drives the R_F switches from an inverted
-range pin. Applied to a copy, it took la_gain_h to 9.33 dB at tt against 17 dB (``signoff sim
+range pin. Applied to a copy, it took la_gain_h to 9.25 dB at tt against 17 dB (``signoff sim
 signoff/okarange_lane.toml la_ac_h la_ac_l --corner tt`` on the copy). It is not listed as a
 [[fault]] yet, because la_gain_h misses on the clean design at ss_hot, and a fault must fail a row
 that passes without it.
@@ -662,3 +663,67 @@ divides the output noise of lap - lan by the lane's mid-band transimpedance, whe
 noise_h takes ngspice's input-referred noise, which divides each frequency by its own gain; the
 bench prints both (1.04 and 1.15 uA rms at tt). la_offset runs both ranges in each sample and
 keeps the one of larger magnitude, because a row with a statistic takes one value a sample.
+
+Raw files through spicelib
+--------------------------
+
+``okarange/rawfile.py`` reads ngspice's raw files through spicelib, behind the interface that the
+benches and tests already used. spicelib alone accepted most of the damaged files that the reader's
+tests build: a wrong variable count, unknown flags, bytes after the binary data and an ASCII file cut
+inside its last number were read without an error, a misspelt ``Binary:`` gave an empty file, and a
+missing plot name or point count gave a bare KeyError. A short check of every header therefore runs
+first, and spicelib's own errors, such as a binary section cut short, are raised as the reader's
+error with the path. On 20 raw files of a whole run at tt the old and new readers gave identical
+vectors. spicelib does not detect ngspice from a file without a ``Command:`` line, so the reader
+names the dialect, and it takes each trace's data directly, because spicelib's ``get_wave`` returns
+the absolute value of a time axis.
+
+Bias mirror ratio, third attempt
+--------------------------------
+
+The vbl sink is now built from the reference's own 5 um / 0.5 um finger: four units in series
+under three in parallel, about 4.3 unit lengths for a fifth, because a series stack in this kit
+carries about a tenth less than its length ratio. The lower units sit in triode with tens of
+millivolts across them, so the stack's current barely follows its drain, which sits up to 0.3 V
+above the reference's. Both effects of the first draw go. A cascode over the 5 um finger found no
+room at 1.14 V: at ss_cold nb1 sits at 0.48 V against the reference's 0.50 V. The trials ran on the
+schematic with the block's own mirror bench at its three corners (vbl error against a fifth of
+ibias, PMOS mirror 4 um / 1 um 1:1 unless named):
+
+===================================================  ========  ========  ========
+vbl sink                                             tt        ss_cold   ff_cold
+===================================================  ========  ========  ========
+five units in series                                 -7.0 %    -13.4 %   -3.7 %
+four in series                                       +16.1 %   +8.0 %    +20.6 %
+four in series, two in parallel at the bottom        +3.3 %    -3.9 %    +7.1 %
+four in series, three in parallel at the bottom      +7.3 %    -0.2 %    +11.2 %
+two in parallel on top of four in series             +0.4 %    -6.3 %    +3.2 %
+the same with a PMOS mirror of 4 um / 2 um           -1.0 %    -7.3 %    +1.5 %
+four in parallel on top of four in series            +4.3 %    -2.5 %    +6.7 %
+three in parallel on top of four in series (taken)   +3.0 %    -3.8 %    +5.5 %
+===================================================  ========  ========  ========
+
+The taken stack shares one diffusion with the reference, a row of nine 5 um fingers with a dummy at
+each end, and the block keeps its outline and every port where the macro lands on it. ``signoff run
+signoff/bias.toml`` gives vbl_ratio +3.0, -3.8 and +5.5 % extracted, against 10 %, and sink_bias 4.7 %
+at worst (ss_cold), so vbl_ratio left ``signoff/pending``. vbl now gives about 103 % of its fifth at
+tt instead of 85 %, so the OTA tail and the replica's I_C0/4 sink carry about a fifth more current,
+and every row of the IP was run again with it (the whole runs named in the datasheet). The headroom
+bench found its tightest margin at ss_hot, 67.7 mV on the OTA tail, where it had 129.4 mV.
+
+With the corrected vbl branch the whole run of the front end still meets every row, with these
+moves against the run before it (the whole run named in the datasheet, all blocks extracted):
+supply_lf went from -24.0 to -21.4 dB at ss_cold in range H, its peak moving from near 250 to near
+300 kHz, where the offset loop crosses over with a fifth more OTA current, the loop's phase margin from 79.1 to
+76.6 degrees (ss_cold), the untrimmed offset from 11.1 to 9.8 mV at mean and 3 sigma, and the range H
+peaking across mismatch from 0.75 to 0.85 dB. The time to settle within 1 mV after a range change at
+tt rose from 35 to 350 ns at its shortest, and stays under 1.3 us.
+
+In the lane the same change took la_offset at tt from -2.28 to +2.44 mV to -2.85 to +2.67 mV,
+against 2.5 mV. The offset did not follow the front end's output offset from sample to sample, and
+twice the area of the amplifier's OTA pair, with or without twice its mirror, left it at -2.83 to
++2.60 mV. What remains at the OTA's input is the correction's swing over the OTA's finite gain: a
+correction pair of 24 um for 12 um needs about half the swing, and a mirror of L = 2 um doubles the
+OTA's gain. Together they gave -2.31 to +2.24 mV at tt (``signoff sim signoff/okarange_lane.toml
+la_offset --corner tt``, 30 seeds), with la_bw_h 3.02 GHz and la_bw_l 4.05 GHz at tt against 3.0 and
+4.0, and the amplifier takes them.

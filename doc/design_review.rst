@@ -10,7 +10,8 @@ front end, and D1 to D5 from a reading of the plan beyond the specification. Cas
 from a reading and a clean-clone run of the supply and margin work, and E4 from a reading of the
 plan of the assembled macro and the limiting amplifier, and G1 to G5 from a reading of the
 amplifier's plan with trial sweeps of single stages. E5 and G5 concern the lane's model, not built
-yet. The lane's figures come from the whole ``signoff run signoff/okarange_lane.toml`` of this
+yet. Cases H1 to H10 came from a reading and independent benches of the IP with every block drawn,
+and from a reading of the plan for smaller capacitors and the photodiode's bias. The lane's figures come from the whole ``signoff run signoff/okarange_lane.toml`` of this
 revision, with the front end extracted and the amplifier as its schematic. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with all four blocks extracted from their layouts, unless another run is named.
 
@@ -30,7 +31,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - Gate lengths chosen from gm/Id sweeps at the planned VGS, VSB and VDS (L = 0.2 um for both).
        The pole derivation carries every device charge, overlaps included.
      - Bench ``rgc`` (rows rin_equation and input_pole_equation, within 2.4 % at every corner), and
-       ac_l at every corner (3.92 GHz worst, ss_hot).
+       ac_l at every corner (3.94 GHz worst, ss_hot).
    * - R2
      - At ss_cold and 1.14 V the drop across R_B collapses and the booster gain with it.
      - high
@@ -44,7 +45,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - A post-stage pair at gm/Id 6.7 left the tail below VDS,sat + 50 mV at ss_cold.
      - high
      - Pair at gm/Id near 11 with a 1.5 mA tail.
-     - ``headroom`` lists the pair and the tail at every corner (tail margin 72.0 mV at worst,
+     - ``headroom`` lists the pair and the tail at every corner (tail margin 67.8 mV at worst,
        ss_hot, behind its power-down switch).
    * - R4
      - The bias diode's noise, mirrored 16 times, and the vr filter's rhigh added up to 1.3 uA rms.
@@ -60,7 +61,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - The OTA drives M_P, matched to its mirror load and mirrored into the input. The replica's
        I_C0/4 sink comes from the same vbl reference.
      - prbs_h and prbs_l at 10 uA pp at every corner (no errors without mismatch), offset_h and
-       offset_l (11.1 mV worst at mean and 3 sigma, ss_cold), and ``headroom`` lists every OTA device.
+       offset_l (9.8 mV worst at mean and 3 sigma, ff_cold), and ``headroom`` lists every OTA device.
    * - R6
      - On an extracted core, device names change and the booster loops are internal, so headroom and
        loop benches would break after layout.
@@ -80,7 +81,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - medium
      - Every PRBS source starts at the pattern mean for a 2 ns lead-in, and eyes and errors are taken
        over the last of two whole patterns.
-     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.0 %).
+     - prbs_h, prbs_l and eye_l (no errors, eye at least 97.1 %).
    * - R9
      - Changing rng_h while running corrupts the output until the loop recovers, and no bench saw it.
      - low
@@ -109,7 +110,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - Every block is drawn, and every bench runs at all its corners with the extracted blocks in
        place of the schematics and their internal wire estimates.
      - Every row of the whole run is met with all four blocks extracted. Range L at ss_hot falls
-       from 4.67 GHz (schematics) to 3.92 GHz with the present sizes.
+       from 4.67 GHz (schematics) to 3.94 GHz with the present sizes.
    * - B1
      - The design notes gave the noise at tt as 0.76 uA rms, while the tt run printed 0.850 uA (0.760
        was ss_cold).
@@ -124,8 +125,8 @@ this revision, with all four blocks extracted from their layouts, unless another
      - ``headroom`` runs at 0 and 250 uA of DC photocurrent with the loop settled, in both ranges. It
        found the OTA's output side at 39.8 mV at ss_cold, and the OTA was resized (see the design
        notes).
-     - headroom at every corner: 72.0 mV worst (post-stage tail behind its power-down switch,
-       ss_hot), and 75.9 mV on the OTA output side (ss_cold, 250 uA).
+     - headroom at every corner: 67.7 mV worst (the offset loop's OTA tail, ss_hot), 67.8 mV on the
+       post-stage tail behind its power-down switch (ss_hot), and 80.2 mV on the OTA output side.
    * - B3
      - Range L was never run at 10 or 500 uA pp, so an overload or a lost bit at 5 Gb/s in range L
        would pass every row.
@@ -137,7 +138,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - ``startup`` ramped the supply in range H only, with rng_h held at the final vdd.
      - low
      - Start-up in both ranges, with rng_h following the supply ramp.
-     - startup at every corner: 4.4 us worst (ss_cold), judged against the operating point since
+     - startup at every corner: 4.8 us worst (ss_hot), judged against the operating point since
        P1's change (see the design notes, Start-up measured against an unsettled value).
    * - B5
      - The offset loop's low-frequency bump reached 1.01 dB in range H at ss_cold, while the stretch
@@ -170,9 +171,10 @@ this revision, with all four blocks extracted from their layouts, unless another
        project rows model_gain_h, model_band_h, model_gain_l and model_band_l at the
        specification's limits. The fault ``poststage_load_half`` writes both post-stage loads at
        half their length, in a block that the model simulates from its schematic.
-     - The fault's entry in ``signoff/okarange_tia.toml``, caught by model_gain_h at ff_cold
-       (45.71 dBohm against 46, clean 50.43 dBohm) in the whole run's faults check. The catch is
-       narrow, because the fault costs about 4.8 dB (see P3).
+     - The fault's entry in ``signoff/okarange_tia.toml``. It was first caught by model_gain_h at
+       ff_cold alone (45.71 dBohm against 46); it now aims at zt_h_margin (H4), which it misses at
+       every corner (45.71 to 48.11 dBohm against 49, clean 50.43 dBohm) in the whole run's faults
+       check.
    * - L2
      - ``rgc`` and ``op_point`` read small-signal values by device name, which extraction renumbers
        and splits into units, and carried the wire estimates in their equations.
@@ -218,8 +220,8 @@ this revision, with all four blocks extracted from their layouts, unless another
        switched capacitance, which copies the supply pole of ``vo``. 1.5 % of the filter returns to
        vss, and 3 % more in range H through a capacitor to the inverted range pin. C_I returns to
        vdd, with a start-up switch (design notes, Start-up with C_I returned to vdd).
-     - Project rows supply_lf (-20 dB, bench ``supply``): -24.0 dB worst (ss_cold, range H), and
-       supply_hf (-6 dB, stretch): -14.6 dB worst (tt). startup: 4.4 us worst. The fault
+     - Project rows supply_lf (-20 dB, bench ``supply``): -21.4 dB worst (ss_cold, range H), and
+       supply_hf (-6 dB, stretch): -14.6 dB worst (tt). startup: 4.8 us worst. The fault
        ``vr_filter_to_vss`` reads +6.1 dB and is caught by supply_lf.
    * - P2
      - Range L had 2.7 % of bandwidth margin at ss_hot on the extracted core (3.60 GHz), with the
@@ -227,18 +229,18 @@ this revision, with all four blocks extracted from their layouts, unless another
      - high
      - M5 80 um, M1 72 um, R_B about 670 ohm (620 ohm with its power-down switch since) and M_S 100
        um, chosen from runs at ss_hot (design notes), and the core redrawn. Three attempts at the R_in stretch rows are recorded.
-     - Project rows at every corner: bw_l_margin 3.92 GHz (>= 3.85), bw_h_margin 2.72 GHz (>= 2.2),
+     - Project rows at every corner: bw_l_margin 3.94 GHz (>= 3.85), bw_h_margin 2.72 GHz (>= 2.2),
        zt_h_margin 50.4 dBohm (>= 49), zt_l_margin 44.8 dBohm (>= 43), noise_h_margin 0.95 uA
        (<= 1.2), power_l_margin 5.10 mW (<= 6, ff_cold). rin_edge_h and rin_edge_l stay missed at
-       76.5 and 93.8 ohm (ss_hot) and are listed in ``signoff/pending``.
+       76.0 and 93.2 ohm (ss_hot) and are listed in ``signoff/pending``.
    * - P3
      - The model-moving fault ``poststage_load_half`` was caught by 0.1 dB at one corner, so any
        gain won elsewhere could let it escape.
      - medium
      - The fault is kept. ``poststage_pair_narrow`` writes the post-stage pair at 4.8 um for 48 um.
      - Faults check of the whole run: ``poststage_pair_narrow`` is caught by model_gain_h at every
-       corner, 41.5 to 42.6 dBohm against 46. ``poststage_load_half`` is still caught, at 45.71
-       dBohm at ff_cold.
+       corner, 41.4 to 42.5 dBohm against 46. ``poststage_load_half`` is caught by zt_h_margin at
+       every corner (H4).
    * - P4
      - A range change kicked the offset loop: the output needed 2.3 to 2.5 us at ss_cold to come
        within 15 mV again.
@@ -299,7 +301,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - high
      - The reference's return copies the supply gain of ``vo`` below 10 MHz and its pole above 100
        MHz (P1). supply_lf gates, and its fault was added once the clean design met it.
-     - supply_lf at every corner (-24.0 dB worst), ``vr_filter_to_vss`` caught with +6.1 dB.
+     - supply_lf at every corner (-21.4 dB worst), ``vr_filter_to_vss`` caught with +6.1 dB.
    * - D4
      - No corner runs power-down leakage where it is worst: ff devices hot at 1.26 V.
      - medium
@@ -315,9 +317,9 @@ this revision, with all four blocks extracted from their layouts, unless another
        its mirror node while M_P carries no current. In power-down the same switch is on, and a
        sink of about 0.25 uA from vbn keeps the mirror diodes biased, so C_I holds M_P's gate near
        its balance point; M_P is cut at its source, not at its gate.
-     - wake_up at every corner, both ranges, 0 and 250 uA: 7.2 us at worst (ss_hot, range L, 250
-       uA), and 0.85 us at ss_cold, range L, no light. startup at every corner: 4.4 us at worst
-       (ss_cold).
+     - wake_up at every corner, both ranges, 0 and 250 uA: 6.1 us at worst (ss_hot, range L, 250
+       uA), and 0.84 us at ss_cold, range L, no light. startup at every corner: 4.8 us at worst
+       (ss_hot).
    * - F1
      - Above 100 MHz the supply still reaches the output (-16.9 dB at worst from 1 to 2 GHz), and
        referred to the input, 10 mV of ripple there equals several microamperes of photocurrent in
@@ -327,8 +329,8 @@ this revision, with all four blocks extracted from their layouts, unless another
        ranges, four corners, from the supply bench and the AC benches of the same run. A bench
        ``supply_bond`` feeds the ripple through 1 nH and 0.5 ohm and prints the same two bands; it
        is a figure, not a row. Decoupling inside the macro waits for the macro.
-     - Datasheet, Supply rejection: up to 9.91 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
-       ideal source and 12.48 uA through the bond wire, with the macro's 7.7 pF of decoupling in
+     - Datasheet, Supply rejection: up to 9.90 uA (range L, ff_cold) from 100 MHz to 2 GHz with the
+       ideal source and 12.47 uA through the bond wire, with the macro's 7.7 pF of decoupling in
        series with 33 ohm (``supply_bond`` at the four corners, run by ``make datasheet``). Drawn
        without the resistor, the decoupling rang with the bond wire near 1.8 GHz and took the
        output's gain to +0.1 dB at ff_cold (design notes, The macro).
@@ -345,7 +347,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - low
      - ``range_switch`` prints the time to 1 mV (settle_1mv_ns) beside the time to 15 mV. The
        README's pin table and the datasheet give both.
-     - range_switch in the whole run: 15 mV in 15 to 29 ns, 1 mV in 35 to 1255 ns (1255 ns at
+     - range_switch in the whole run: 15 mV in 15 to 30 ns, 1 mV in 350 to 1245 ns (1245 ns at
        ss_cold).
    * - F4
      - The schematic capacitors add up to about 20,800 um^2 of cap_cmim, ten times the drawn core.
@@ -378,8 +380,8 @@ this revision, with all four blocks extracted from their layouts, unless another
        its wire loads from the macro's extraction through a generated include
        (spice/tia_wires.spice, from layout/wire_loads.py), so the break ports stay. The ``in``
        wire is 0.3 um wide.
-     - ``signoff run signoff/tia_top.toml``: PASS, macro_bw_l 3.93 GHz at worst (ss_hot). The
-       whole run with the macro's loads: PASS, bw_l 3.92 GHz at ss_hot against 3.85 GHz.
+     - ``signoff run signoff/tia_top.toml``: PASS, macro_bw_l 3.94 GHz at worst (ss_hot). The
+       whole run with the macro's loads: PASS, bw_l 3.94 GHz at ss_hot against 3.85 GHz.
        ``tests/test_wire_loads.py`` holds the generator against a small extraction written in
        tests/cases/wire_loads, with known loads and failing inputs, and a [[rebuilt]] entry compares
        the committed include with a fresh build.
@@ -391,17 +393,17 @@ this revision, with all four blocks extracted from their layouts, unless another
      - The rows are set from trials of three-stage chains at the four corners: at least 17 dB and
        3.0 GHz in range H, 9 dB and 4.0 GHz in range L. Every amplifier device meant to be
        saturated is in the row la_headroom, found by its terminal nets in the lane.
-     - la_ac_h and la_ac_l at tt: 18.3 dB at 3.04 GHz and 9.33 dB at 4.09 GHz. At ss_hot the gain
-       falls to 16.0 and 7.9 dB, at ss_cold the bandwidths to 2.76 and 3.67 GHz, and la_headroom
-       reads 74.7 mV at tt but -59.4 mV at ss_hot; these rows are listed in ``signoff/pending``.
+     - la_ac_h and la_ac_l at tt: 18.2 dB at 3.02 GHz and 9.25 dB at 4.05 GHz. At ss_hot the gain
+       falls to 15.9 and 7.8 dB, at ss_cold the bandwidths to 2.74 and 3.64 GHz, and la_headroom
+       reads 92.8 mV at tt but -59.4 mV at ss_hot; these rows are listed in ``signoff/pending``.
    * - E2
      - The 0.1 mV rms noise budget needs 9 to 13 mS a side, 100 to 150 fF of gate against the 50 fF
        input budget; a pair that fits gives about 1.1 uA rms at the photodiode in range L.
      - medium
      - The first pair takes as much of its 50 fF as the gain allows (20 um at 1.2 mA, about 42 fF
        with its wire), and the lane's noise is held by the row lane_noise_h (1.2 uA rms, range H).
-     - la_cin: 41.8 fF at tt, 43.1 fF at worst (ff_cold). lane_noise_h: 1.04 uA rms at tt and
-       1.12 uA rms at worst (ss_hot). The range L noise for the datasheet waits for the lane's
+     - la_cin: 41.7 fF at tt, 43.0 fF at worst (ff_cold). lane_noise_h: 1.05 uA rms at tt and
+       1.13 uA rms at worst (ss_hot). The range L noise for the datasheet waits for the lane's
        model.
    * - E3
      - Sharing ibias would split the front end's 50 uA reference and move the split when the
@@ -420,8 +422,8 @@ this revision, with all four blocks extracted from their layouts, unless another
        measured over the amplifier's pins while it is driven through 300 ohm of rppd a side into
        50 fF a side. The fault ``rf_switch_inverted`` is written and armed only once la_gain_h
        passes on the clean design.
-     - At tt every amplifier row is met (la_power 7.79 mW). la_gain_h misses at ss_hot (16.0 dB),
-       so the fault is not armed; applied to a copy it took la_gain_h to 9.33 dB at tt (design
+     - At tt every amplifier row is met (la_power 7.79 mW). la_gain_h misses at ss_hot (15.9 dB),
+       so the fault is not armed; applied to a copy it took la_gain_h to 9.25 dB at tt (design
        notes, Limiting amplifier, first cut).
    * - G2
      - Five of six tails could not reach 50 mV of margin: they sat on the stages' 0.88 V less a VGS
@@ -430,9 +432,8 @@ this revision, with all four blocks extracted from their layouts, unless another
      - The stages' output common modes sit near 1.01 V at tt, the pairs near gm/Id 9, and every
        amplifier device is in la_headroom, in the lane with the front end's real output common
        mode.
-     - la_headroom: 74.7 mV at worst at tt; at ss_cold the least margin is above 50 mV, at ss_hot
-       the six tails keep only 8 to 26 mV and the bias ratio device -59.4 mV (listed in
-       ``signoff/pending``).
+     - la_headroom: 92.8 mV at worst at tt and 55.6 mV at ss_cold; at ss_hot the six tails keep
+       only 1.5 to 25 mV and the bias ratio device -59.4 mV (listed in ``signoff/pending``).
    * - G3
      - An 8 mV offset row would pass a sample that loses every bit of one polarity at 10 uA pp in
        range L; a sense pair like the front end's OTA gives 6.0 to 9.5 mV.
@@ -440,7 +441,7 @@ this revision, with all four blocks extracted from their layouts, unless another
      - la_offset holds lap - lan within 2.5 mV at mean and 3 sigma; the OTA's input devices are
        336 um^2 each, fourteen times the front end's, behind a low-pass that keeps their gates off
        lap and lan; lane_10u_mismatch is a row in both ranges.
-     - la_offset: -2.28 to +2.44 mV at tt, -3.38 to +3.82 mV at ss_hot (listed in
+     - la_offset: -2.31 to +2.24 mV at tt, -2.88 to +2.82 mV at ss_hot (listed in
        ``signoff/pending``). lane_10u_mismatch_h and lane_10u_mismatch_l: no errors in any of 30 samples at tt.
    * - G4
      - An eye divided by the limited swing reads 13 to 26 % in range L even when perfect, because
@@ -449,3 +450,74 @@ this revision, with all four blocks extracted from their layouts, unless another
      - lane_eye_l divides the opening by lap - lan's own mid-band swing at 100 uA pp, as the
        front end's eye row does.
      - lane_eye_l: 98.4 % at tt and 96.8 % at worst (ss_cold).
+   * - H1
+     - Ripple on the photodiode's cathode enters ``in`` through C_PD: 10 mV at 1 GHz is 15.7 uA,
+       more than the smallest input, and every supply bench put C_PD to vss.
+     - medium
+     - The datasheet names the cathode's node as a quiet bias outside the IP and gives the filter
+       (about 200 ohm and 20 pF). The supply bench also runs the cathode on vdd and through that
+       filter, and prints the input-referred current of each beside the IP's own.
+     - Datasheet, Photodiode bias: per 10 mV from 100 MHz to 2 GHz in range L, up to 9.90 uA with
+       the cathode quiet, 40.49 uA on vdd and 10.22 uA through the filter (``supply`` in the whole
+       run, four corners).
+   * - H2
+     - The README's supply figures were older than the drawn blocks.
+     - low
+     - The README takes its figures from the run that the datasheet names, and says which.
+     - README, pins: 9.90 and 12.47 uA per 10 mV in range L, from the whole run and its
+       ``supply_bond`` run, as in the datasheet.
+   * - H3
+     - A 350 fF photodiode gave 3.72 GHz in range L at ss_hot, and the datasheet gave no bandwidth
+       against photodiode capacitance.
+     - low
+     - Bench ``pd_cap`` sweeps the photodiode from 150 to 400 fF in both ranges; ``make datasheet``
+       runs it at ss_hot (bandwidth) and ff_cold (peaking) and plots it. No row judges it.
+     - Datasheet, Photodiode capacitance: range L at ss_hot 3.73 GHz at 350 fF and 3.64 GHz at
+       400 fF; range L peaking at ff_cold 0.86 dB at 400 fF.
+   * - H4
+     - poststage_load_half was caught by 0.29 dB at one corner.
+     - low
+     - The fault aims at zt_h_margin; poststage_pair_narrow stays on model_gain_h.
+     - Faults check of the whole run: poststage_load_half reads 45.71 to 48.11 dBohm against 49 at
+       the four corners.
+   * - H5
+     - The offset loop is two thirds of the IP, and its mirror filter XCF alone is 16.5 pF of
+       cap_cmim on 11,025 um^2; an NMOS capacitor is about seven times denser.
+     - low
+     - XCF as an NMOS capacitor, with the limits of H7 to H10, and the offset loop redrawn.
+     - Not built yet: XCF is still cap_cmim and the offset loop keeps 24,659 um^2. The capacitor
+       part stays open in ``signoff/pending`` (smaller_loop).
+   * - H6
+     - okarange/datasheet.py had grown to 715 lines before the lane's section.
+     - low
+     - The writer is a package with a module a section, each under 170 lines.
+     - The datasheet generated from the same run before and after the split was identical byte for
+       byte (``python3 -m okarange.datasheet`` on one run folder, compared with ``cmp``); the
+       sections for the photodiode were added after that.
+   * - H7
+     - An NMOS capacitor on vbs puts its channel noise into ``in`` through M_S, which only the
+       kit's rf variant shows.
+     - high
+     - vbs stays cap_cmim. Every MOS capacitor on a node that the signal path sees is checked once
+       with rfmode=1.
+     - vbs is cap_cmim in the drawn bias. No MOS capacitor is built yet, so no rfmode=1 check has
+       run.
+   * - H8
+     - A smaller C_I barely moves the loop's corner but costs supply_lf at ss_cold in range H.
+     - medium
+     - C_I is chosen from supply_lf at ss_cold, range H, and kept at 2.6 pF or more.
+     - C_I stays 5.2 pF of cap_cmim. With the vbl branch corrected, supply_lf reads -21.4 dB at
+       ss_cold in range H (was -24.0 dB), so C_I keeps its value.
+   * - H9
+     - A photodiode filter inside the macro, fed from the IP's vdd, would carry the light through
+       the vdd pin that pd_current measures.
+     - medium
+     - The filter stays outside the IP.
+     - Datasheet, Photodiode bias, which says to keep the filter outside the IP; the macro has no
+       such pin.
+   * - H10
+     - The mirror gate sits at 0.25 to 0.40 V, where an NMOS capacitor is about 19 % less dense
+       than at 0.5 V.
+     - low
+     - Size XCF from the C-V curve at 0.25 V.
+     - Not built yet (see H5).

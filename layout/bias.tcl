@@ -54,9 +54,9 @@ proc gate_via {name i side {drop 1}} {
     }
 }
 
-# Join a unit's drain strip to its bottom gate strap
-proc diode {name i} {
-    set x [strip_x $name $i 0]
+# Join a unit's strip, its drain unless named, to its bottom gate strap
+proc diode {name i {k 0}} {
+    set x [strip_x $name $i $k]
     set y0 [row_get $name y0]
     rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.29}] [expr {$x + 0.13}] [expr {$y0 + 0.7}]
 }
@@ -98,13 +98,14 @@ cellname delete (UNNAMED)
 box 0 0 0 0
 
 # Place the devices
-# The reference diode keeps its single 5 um finger, because the sinks it feeds use fingers of 5 um
-# or more and a 1 um unit of this kit carries about a fifth less current per um at the same VGS.
-# NMOS rows: D B1 D on the left, D B0 D on the right. PMOS row: D B2 B3 D, with the
-# power-down switch abutted on the right.
-mos_row n1 sg13_lv_nmos 1 0.5 1 0.5 0 3
-mos_row n0 sg13_lv_nmos 5 0.5 1 6.8 0 3
-mos_row pm sg13_lv_pmos 4 1 1 [expr {[strip_x n1 1 0] - 2.4 - 0.51}] 7.2 4
+# The reference diode and the vbl sink share one diffusion of 5 um fingers, strips left to right:
+# nb1 stack4 nb1 stack4 stack3 stack2 stack1 vss ibias ibias. The series fingers need no wiring,
+# since their strips are the stack's nodes. A dummy unit sits on the left, and the finger between
+# the two ibias strips is the dummy on the right: LVS drops it only because all its terminals meet.
+# PMOS row: D B2 B3 D, with the power-down switch abutted on the right.
+mos_row nd sg13_lv_nmos 5 0.5 1 0.5 0 1
+mos_row nb sg13_lv_nmos 5 0.5 9 [unit_x nd 1] 0 1
+mos_row pm sg13_lv_pmos 4 1 1 0.0 7.2 4
 mos_row ps sg13_lv_pmos 4 0.13 1 [unit_x pm 4] 7.2 1
 mos_row nl sg13_lv_nmos 2 2 1 0 13.4 1
 resistor rvbn rppd 2 11.0 13.4
@@ -118,23 +119,39 @@ box [um $cap_x] 0 [um $cap_x] 0
 magic::gencell sg13g2::cap_cmim cf w 50 l 50 wmax 75 lmax 75
 
 # Tie the dummies
-foreach {name i} {n1 0 n1 2 n0 0 n0 2 pm 0 pm 3} {
+foreach {name i} {nd 0 pm 0 pm 3} {
     tie_dummy $name $i
 }
 
-# Wire the NMOS rows
-# Both gates and the diode's drain join on the bottom straps; the sink's drain takes a via.
-set ibias_y [strap_y n0 bottom]
-set n1_mid [unit_y n1 0.5]
-foreach name {n0 n1} {
-    gate_via $name 1 bottom
-    source_rib $name 1
-}
-diode n0 1
-via via1 [strip_x n1 1 0] $n1_mid
+# Wire the NMOS row
+# Every gate and both ibias strips join on the bottom strap; the top strap is grown for its area.
+set ibias_y [strap_y nb bottom]
+set ibias_x [strip_x nb 0 8.5]
 set rx [pad_x rvbn]
-hwire m2 $ibias_y [expr {[unit_x n1 1] + 0.95}] $rx
-rect m1 [unit_x n1 3] -0.1 [unit_x n0 0] 0.1
+gate_via nb 0 bottom 0
+gate_via nb 0 top 0
+diode nb 0 8
+diode nb 0 9
+via via1 $ibias_x $ibias_y
+hwire m2 $ibias_y $ibias_x $rx
+
+# Join the stack's drains and its top sources on metal2
+set nb1_y [unit_y nb 0.75]
+set stack_y [unit_y nb 0.25]
+foreach k {0 2} {
+    via via1 [strip_x nb 0 $k] $nb1_y
+}
+hwire m2 $nb1_y [strip_x nb 0 0] [strip_x nb 0 2]
+foreach k {1 3} {
+    via via1 [strip_x nb 0 $k] $stack_y
+}
+hwire m2 $stack_y [strip_x nb 0 1] [strip_x nb 0 3]
+
+# Take the vss strip to the right-hand ring
+set vss_y [unit_y nb 0.5]
+via via1 [strip_x nb 0 7] $vss_y
+hwire m2 $vss_y [strip_x nb 0 7] [unit_x nb 1]
+ring_via [unit_x nb 1] $vss_y
 
 # Wire the PMOS pair
 # B2 is the diode; both gates join on the top straps and both sources on the vbsrc track.
@@ -161,8 +178,8 @@ hwire m2 $vbsrc_y [strip_x pm 1 1] [strip_x ps 0 0]
 vwire m2 [strip_x ps 0 0.5] $pd_y [expr {$pd_y - 0.6}]
 
 # Join nb1 from the sink to the PMOS diode
-set nb1_x [strip_x n1 1 0]
-vwire m2 $nb1_x $n1_mid $pm_drain_y
+set nb1_x [strip_x pm 1 0]
+vwire m2 $nb1_x $nb1_y $pm_drain_y
 
 # Wire the vbl diode
 set vbl_y [strap_y nl bottom]
@@ -200,10 +217,11 @@ via via4 $rx $vbs_y
 rect m6 [expr {$rx - 0.82}] [expr {$vbs_y - 0.82}] [expr {$cap_x + 1.6}] [expr {$vbs_y + 0.82}]
 rect via5 [expr {$rx - 0.31}] [expr {$vbs_y - 0.31}] [expr {$rx + 0.31}] [expr {$vbs_y + 0.31}]
 
-# Run a vss spine up the right-hand ring of the diode row
-set spine [unit_x n0 3]
+# Run a vss spine up beside the NMOS row, joined to its ring
+set spine 12.5
 set spine_top [expr {[row_get rf y0] + [row_get rf height]}]
-rect m1 [expr {$spine - 0.25}] [unit_y n0 1] [expr {$spine + 0.25}] $spine_top
+rect m1 [expr {$spine - 0.25}] [expr {$vss_y - 0.25}] [expr {$spine + 0.25}] $spine_top
+rect m1 [unit_x nb 1] [expr {$vss_y - 0.25}] $spine [expr {$vss_y + 0.25}]
 
 # Join the vbl diode's ring to the rppd ring
 set y [unit_y nl 0.5]
@@ -226,7 +244,7 @@ pad m2 $vdd_x $vdd_y
 # Label the ports in the schematic's order
 label_on vdd m2 $vdd_x $vdd_y 1
 label_on vss m1 $spine 20.0 1
-label_on ibias m2 [expr {[unit_x n0 1] + 0.2}] $ibias_y 1
+label_on ibias m2 [expr {$ibias_x + 1.0}] $ibias_y 1
 label_on pd m2 [strip_x ps 0 0.5] [expr {$pd_y - 0.5}] 1
 label_on vbn m2 $rx [expr {([pad_y rvbn top] + [pad_y rf bottom]) / 2.0}] 1
 label_on vbs m6 [expr {$cap_x - 2.0}] $vbs_y 1
@@ -234,6 +252,7 @@ label_on vbl m2 [expr {$vbl_x - 1.0}] $vbl_y 1
 
 # Label the inner nets
 label_on nb1 m2 $nb1_x [expr {$pm_drain_y - 2.0}]
+label_on stack4 m2 [strip_x nb 0 2] $stack_y
 label_on vbsrc m2 [expr {[unit_x pm 3] + 0.5}] $vbsrc_y
 
 # Write the cell

@@ -24,7 +24,7 @@ SATURATED = [
     ("offset_loop", "OTA tail", ("tailm", "vbl", "vss")),
     ("offset_loop", "M_P", ("diode", "ota", "psrc")),
     ("offset_loop", "M_C", ("in", "gate", "vss")),
-    ("bias", "vbl branch sink", ("nb1", "ibias", "vss")),
+    ("bias", "vbl branch sink", ("nb1", "ibias", "stack4")),
     ("bias", "vbl branch source", ("vbl", "nb1", "vbsrc")),
 ]
 # the amplifier's devices meant to be saturated, in the lane

@@ -121,6 +121,60 @@ def plot_supply_input(spec_dir, bond_dir, out):
     save_ranges(figure, axes, f"input current per {1e3 * RIPPLE_V:g} mV of ripple, uA", out)
 
 
+def plot_cathode(spec_dir, out):
+    # the photodiode's cathode quiet, on vdd, and through 200 ohm and 20 pF
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    styles = (("iin_own", "-", "quiet"), ("iin_vdd", ":", "on vdd"), ("iin_rc", "-.", "RC"))
+    for axis, (level, _, label) in zip(axes, SUPPLY_RANGES):
+        for corner in corners(spec_dir, "supply"):
+            data = read_raw(os.path.join(spec_dir, "supply", corner, f"supply_input_{level}.raw"))
+            frequency = np.real(data["frequency"])
+            keep = frequency >= 100e3
+            for name, style, _ in styles:
+                axis.loglog(frequency[keep], np.real(data[name])[keep], style,
+                            color=COLOURS.get(corner), linewidth=1,
+                            label=corner if style == "-" else None)
+        axis.axvspan(100e6, 2e9, color="grey", alpha=0.1)
+        axis.set_title(f"{label}; dotted: cathode on vdd, dash-dot: through the RC", fontsize=9)
+    save_ranges(figure, axes, f"input current per {1e3 * RIPPLE_V:g} mV of ripple, uA", out)
+
+
+def pd_cap_figures(folder, corner):
+    # figures printed as bw_<range>_<cap>ff_ghz and peaking_<range>_<cap>ff_db
+    figures = {}
+    path = os.path.join(folder, "pd_cap", corner, "run.log")
+    with open(path, errors="replace") as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0].startswith(("bw_", "peaking_")):
+                kind, range_name, cap = words[0].split("_")[:3]
+                figures[(kind, range_name, int(cap.removesuffix("ff")))] = float(words[2])
+    if not figures:
+        raise ValueError(f"{path} prints no bandwidth or peaking")
+    return figures
+
+
+def plot_pd_cap(folder, out):
+    # bandwidth at ss_hot and peaking at ff_cold against photodiode capacitance
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
+    for axis, (kind, corner, ylabel) in zip(axes, (("bw", "ss_hot", "-3 dB bandwidth, GHz"),
+                                                   ("peaking", "ff_cold", "peaking, dB"))):
+        figures = pd_cap_figures(folder, corner)
+        for range_name, label in (("h", "range H"), ("l", "range L")):
+            caps = sorted(cap for (k, r, cap) in figures if k == kind and r == range_name)
+            axis.plot(caps, [figures[(kind, range_name, cap)] for cap in caps], "o-", label=label)
+        axis.axvline(250, color="grey", linestyle=":", linewidth=0.8)
+        axis.set_xlabel("photodiode capacitance, fF")
+        axis.set_ylabel(ylabel)
+        axis.set_title(corner, fontsize=9)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+    plt.close(figure)
+    progress(f"wrote {out}")
+
+
 def plot_noise(spec_dir, out):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in corners(spec_dir, "model"):
@@ -184,6 +238,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m okarange.plots")
     parser.add_argument("spec_dir", help="spec folder of a whole signoff run of okarange_tia")
     parser.add_argument("--bond", required=True, help="spec folder of the supply_bond run")
+    parser.add_argument("--pd-cap", required=True, help="spec folder of the pd_cap run")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     try:
@@ -192,6 +247,8 @@ def main(argv=None):
         plot_supply(args.spec_dir, args.bond, os.path.join(args.out, "supply_rejection.png"))
         plot_supply_input(args.spec_dir, args.bond, os.path.join(args.out, "supply_input.png"))
         plot_eyes(args.spec_dir, os.path.join(args.out, "eyes_tt.png"))
+        plot_cathode(args.spec_dir, os.path.join(args.out, "photodiode_bias.png"))
+        plot_pd_cap(args.pd_cap, os.path.join(args.out, "photodiode_capacitance.png"))
     except (OSError, ValueError, KeyError) as error:
         print(f"okarange.plots: error: {error}", file=sys.stderr)
         return 1

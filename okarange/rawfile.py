@@ -4,18 +4,11 @@ import os
 import re
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
-HEADER_KEYS = {
-    "title",
-    "date",
-    "command",
-    "option",
-    "plotname",
-    "flags",
-    "no. variables",
-    "no. points",
-    "dimensions",
-}
+HEADER_KEYS = {"title", "date", "command", "option", "plotname", "flags", "no. variables",
+               "no. points", "dimensions"}
 
 REQUIRED_KEYS = ("plotname", "flags", "no. variables", "no. points")
 
@@ -92,45 +85,61 @@ def read_raw_plots(path):
         content = stream.read()
     if not content.strip():
         raise RawFileError(f"{path}: raw file is empty")
+    count = _check_layout(content, path)
 
-    plots = []
+    # Name the dialect: files without a Command: line (ngspice before 44, the
+    # tests' own) are not detected. Read each plot's own traces, as "*" would
+    # read the first plot's names in every plot.
+    try:
+        spice = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+        for plot in spice.plots:
+            plot.read_trace_data(plot.get_trace_names())
+    except (SpiceReadException, KeyError, ValueError) as error:
+        # spicelib raises one type for every fault, so tell a cut binary section by its message
+        fault = "truncated" if "not enough data" in str(error).lower() else "unreadable"
+        raise RawFileError(f"{path}: data {fault}, spicelib says: {error}") from error
+    if len(spice.plots) != count:
+        raise RawFileError(f"{path}: spicelib reads {len(spice.plots)} plots, the headers give {count}")
+    return [_plot_data(plot, path) for plot in spice.plots]
+
+
+def _plot_data(plot, path):
+    traces = plot.get_trace_names()
+    names = [trace.lower() for trace in traces]
+    if len(set(names)) != len(names):
+        raise RawFileError(f"{path}: repeated variable names in {names}")
+
+    # Take .data, as get_wave() returns the absolute value of a time axis (an LTspice workaround).
+    vectors = {name: np.array(plot.get_trace(trace).data) for name, trace in zip(names, traces)}
+    complex_data = "complex" in (flag.lower() for flag in plot.flags)
+    return RawData(plot.get_plot_name(), names, vectors, complex_data, path)
+
+
+def _check_layout(content, path):
+    # Walk the headers for faults that spicelib lets pass, such as an overlong
+    # ASCII section or bytes after the last plot. A cut binary section ends the
+    # walk quietly, as spicelib reports it.
+    count = 0
     position = 0
     while position < len(content):
-        data, position = _read_plot(content, position, path)
-        plots.append(data)
+        header, variables, position, section = _check_header(content, position, path)
+        points = _header_int(header, "no. points", path)
+        if section == "binary":
+            width = 2 if "complex" in header["flags"].lower().split() else 1
+            position += points * variables * width * 8
+        else:
+            position = _check_ascii(content, position, variables, points, path)
+        count += 1
 
         # allow only blank space between and after plots
         while position < len(content) and content[position:position + 1] in b" \t\r\n":
             position += 1
-    return plots
+    return count
 
 
-def _read_plot(content, position, path):
-    header, names, position, section = _read_header(content, position, path)
-    flags = header["flags"].lower().split()
-    if "complex" in flags:
-        complex_data = True
-    elif "real" in flags:
-        complex_data = False
-    else:
-        raise RawFileError(f"{path}: unknown flags '{header['flags']}'")
-    if "unpadded" in flags:
-        raise RawFileError(f"{path}: unpadded raw files are not supported")
-
-    count = len(names)
-    points = _header_int(header, "no. points", path)
-    if section == "binary":
-        table, position = _read_binary(content, position, count, points, complex_data, path)
-    else:
-        table, position = _read_ascii(content, position, count, points, complex_data, path)
-
-    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
-    return RawData(header["plotname"], names, vectors, complex_data, path), position
-
-
-def _read_header(content, position, path):
+def _check_header(content, position, path):
     header = {}
-    names = []
+    variables = 0
     in_variables = False
     while True:
         end = content.find(b"\n", position)
@@ -143,15 +152,9 @@ def _read_header(content, position, path):
         except UnicodeDecodeError:
             raise RawFileError(f"{path}: garbled header line {raw_line[:40]!r}") from None
 
-        # read variable lines, which begin with white space
+        # count variable lines, which begin with white space
         if in_variables and line[:1] in ("\t", " ") and line.strip():
-            fields = line.split()
-            if len(fields) < 3 or not fields[0].isdigit():
-                raise RawFileError(f"{path}: garbled variable line {line!r}")
-            if int(fields[0]) != len(names):
-                raise RawFileError(f"{path}: variable {fields[1]} listed as number "
-                                   f"{fields[0]}, expected {len(names)}")
-            names.append(fields[1].lower())
+            variables += 1
             continue
         if not line.strip():
             continue
@@ -176,43 +179,21 @@ def _read_header(content, position, path):
         if key not in header:
             raise RawFileError(f"{path}: header has no '{key}' line")
     count = _header_int(header, "no. variables", path)
-    if count != len(names):
-        raise RawFileError(f"{path}: header says {count} variables but lists {len(names)}")
-    if count == 0:
-        raise RawFileError(f"{path}: plot '{header['plotname']}' has no variables")
-    if len(set(names)) != len(names):
-        raise RawFileError(f"{path}: repeated variable names in {names}")
-    return header, names, position, section
+    if count != variables:
+        raise RawFileError(f"{path}: header says {count} variables but lists {variables}")
+    flags = header["flags"].lower().split()
+    if ("real" in flags) == ("complex" in flags) or "unpadded" in flags:
+        raise RawFileError(f"{path}: unknown flags '{header['flags']}'")
+    return header, variables, position, section
 
 
 def _header_int(header, key, path):
-    try:
-        value = int(header[key])
-    except ValueError:
-        raise RawFileError(f"{path}: '{key}' is not an integer: {header[key]!r}") from None
-    if value < 0:
-        raise RawFileError(f"{path}: '{key}' is negative: {value}")
-    return value
+    if not header[key].isdigit():
+        raise RawFileError(f"{path}: '{key}' is not an integer: {header[key]!r}")
+    return int(header[key])
 
 
-def _read_binary(content, position, count, points, complex_data, path):
-    width = 2 if complex_data else 1
-    needed = points * count * width * 8
-    available = len(content) - position
-    if available < needed:
-        raise RawFileError(f"{path}: binary data truncated, {available} bytes for "
-                           f"{points} points that need {needed}")
-
-    numbers = np.frombuffer(content, dtype="<f8", count=points * count * width, offset=position)
-    if complex_data:
-        pairs = numbers.reshape(points, count, 2)
-        table = pairs[:, :, 0] + 1j * pairs[:, :, 1]
-    else:
-        table = numbers.reshape(points, count)
-    return table, position + needed
-
-
-def _read_ascii(content, position, count, points, complex_data, path):
+def _check_ascii(content, position, variables, points, path):
     # end the section where the next plot begins
     end = content.find(b"\nTitle:", position)
     end = len(content) if end < 0 else end + 1
@@ -220,34 +201,11 @@ def _read_ascii(content, position, count, points, complex_data, path):
     if points and not section.endswith(b"\n"):
         raise RawFileError(f"{path}: ASCII data ends inside a line, file truncated")
 
-    tokens = section.split()
-    needed = points * (count + 1)
-    if len(tokens) < needed:
-        raise RawFileError(f"{path}: ASCII data truncated, {len(tokens)} fields for "
+    fields = len(section.split())
+    needed = points * (variables + 1)
+    if fields < needed:
+        raise RawFileError(f"{path}: ASCII data truncated, {fields} fields for "
                            f"{points} points that need {needed}")
-    if len(tokens) > needed:
-        raise RawFileError(f"{path}: ASCII data has {len(tokens) - needed} fields "
-                           f"beyond {points} points")
-
-    dtype = complex if complex_data else float
-    table = np.empty((points, count), dtype=dtype)
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point).encode():
-            raise RawFileError(f"{path}: point {point} is numbered {row[0].decode(errors='replace')!r}")
-        for index, token in enumerate(row[1:]):
-            table[point, index] = _parse_value(token, complex_data, path, point)
-    return table, end
-
-
-def _parse_value(token, complex_data, path, point):
-    text = token.decode("ascii", errors="replace")
-    try:
-        if complex_data:
-            real, comma, imaginary = text.partition(",")
-            if not comma:
-                raise ValueError
-            return complex(float(real), float(imaginary))
-        return float(text)
-    except ValueError:
-        raise RawFileError(f"{path}: bad value {text!r} at point {point}") from None
+    if fields > needed:
+        raise RawFileError(f"{path}: ASCII data has {fields - needed} fields beyond {points} points")
+    return end

@@ -5,9 +5,16 @@
 * 5u/0.5u unit at 50 uA, VGS near 0.40 V and gm/Id near 10, so that mirrors keep VDS,sat under 0.2 V
 XMB0 ibias ibias vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
-* vbl branch
-* one fifth of the unit: 10 uA into the PMOS mirror
-XMB1 nb1 ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+* vbl branch sink
+* A fifth of the reference from its own 5u/0.5u finger: four units in series under three in
+* parallel, about 4.3 unit lengths, because a series stack in this kit carries about a tenth less
+* than its length ratio. The lower units sit in triode with a few tens of mV across them, so the
+* stack's current barely follows nb1, which sits up to 0.3 V above the reference's drain.
+XMB1 nb1 ibias stack4 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=3
+XMB1D stack4 ibias stack3 vss sg13_lv_nmos w=5u l=0.5u ng=1
+XMB1C stack3 ibias stack2 vss sg13_lv_nmos w=5u l=0.5u ng=1
+XMB1B stack2 ibias stack1 vss sg13_lv_nmos w=5u l=0.5u ng=1
+XMB1A stack1 ibias vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 * long PMOS pair, 1:1, for a quiet copy
 XMB2 nb1 nb1 vbsrc vdd sg13_lv_pmos w=4u l=1u ng=1
 XMB3 vbl nb1 vbsrc vdd sg13_lv_pmos w=4u l=1u ng=1

@@ -135,10 +135,10 @@ XOP mirror sensep otatail vss sg13_lv_nmos w=42u l=8u ng=2
 XON ota sensen otatail vss sg13_lv_nmos w=42u l=8u ng=2
 
 * OTA mirror load
-* 560 um^2, fourteen times the front end's mirror; short and wide for a low VSG, which the pair's
-* drains need under a 0.85 V input
-XOM1 mirror mirror vdd vdd sg13_lv_pmos w=560u l=1u ng=56
-XOM2 ota mirror vdd vdd sg13_lv_pmos w=560u l=1u ng=56
+* 1120 um^2, wide for a low VSG, which the pair's drains need under a 0.85 V input. L = 2u doubles
+* the OTA's gain, whose finite value leaves part of the correction's swing at its input as offset.
+XOM1 mirror mirror vdd vdd sg13_lv_pmos w=560u l=2u ng=56
+XOM2 ota mirror vdd vdd sg13_lv_pmos w=560u l=2u ng=56
 
 * OTA tail
 * long and narrow for about 0.6 uA; at l = 8u, 0.45 uA lowered the loop gain and the offset grew
@@ -153,9 +153,10 @@ XCI ota vdd cap_cmim w=92u l=92u
 
 * correction pair
 * The pair shares the first stage's loads. At balance ota equals mirror, so it injects no
-* systematic offset. 12u at 0.13 mA a side covers the front end's 11 mV and the stage's own offset.
-XXP x1p ota auxtail vss sg13_lv_nmos w=12u l=0.13u ng=1
-XXN x1n mirror auxtail vss sg13_lv_nmos w=12u l=0.13u ng=1
+* systematic offset. 24u at 0.13 mA a side covers the front end's 11 mV and the stage's own offset
+* with about half the OTA swing that 12u needed, and so half the residual offset.
+XXP x1p ota auxtail vss sg13_lv_nmos w=24u l=0.13u ng=2
+XXN x1n mirror auxtail vss sg13_lv_nmos w=24u l=0.13u ng=2
 * About 0.27 mA. One 16u finger: as four 4u fingers it carried a fifth less and the loop gain fell
 * from 102 to 80.
 XXT auxtailm vbtail vss vss sg13_lv_nmos w=16u l=0.5u ng=1

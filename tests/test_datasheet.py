@@ -5,6 +5,7 @@ import json
 import pytest
 
 from conftest import CASES
+from okarange.datasheet.photodiode import photodiode_section
 from okarange.datasheet import (BLOCKS, CORNERS, MACRO, DatasheetError, Run, capacitor_area,
                                 layout_section, macro_section, pin_place, read_lef)
 
@@ -173,3 +174,44 @@ def test_macro_section_needs_the_macro_run(tmp_path):
     run = make_run(tmp_path, [(90.0, 80.0)] * 4)
     with pytest.raises(DatasheetError, match="tia_top"):
         macro_section(run, {"macro": "macro.png"}, str(CASES / "macro.lef"))
+
+
+def write_photodiode_runs(tmp_path, missing=None):
+    # supply figures one a range at every corner, and the capacitance sweep at its two corners
+    for corner in CORNERS:
+        log = tmp_path / "spec" / "supply" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{name} = {value}\n{name} = {value + 1}\n"
+                               for name, value in (("own_hf_ua", 5.0), ("cathode_vdd_hf_ua", 35.0),
+                                                   ("cathode_rc_hf_ua", 6.0))))
+    sweep = tmp_path / "pd_cap"
+    (sweep / "spec").mkdir(parents=True)
+    (sweep / "spec" / "table.md").write_text("| Row |\n")
+    for corner, kind, unit in (("ss_hot", "bw", "ghz"), ("ff_cold", "peaking", "db")):
+        log = sweep / "spec" / "pd_cap" / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{kind}_{range_name}_{cap}ff_{unit} = {cap / 100}\n"
+                               for range_name in "hl" for cap in (150, 200, 250, 300, 350, 400)
+                               if (kind, range_name, cap) != missing))
+    return sweep
+
+
+def test_photodiode_section_gives_the_three_cathodes_and_the_sweep(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    sweep = write_photodiode_runs(tmp_path)
+    text = "\n".join(photodiode_section(run, {"photodiode_bias": "b.png",
+                                              "photodiode_capacitance": "c.png"}, str(sweep)))
+    print(text)
+    rows = [line.replace("\0", "").split() for line in text.splitlines()]
+    currents = {(row[-9], row[-8]): row[-7:-4] for row in rows if row[:2] == ["input", "current"]}
+    assert currents[("vdd", "H")] == ["35.00", "35.00", "35.00"]
+    assert currents[("pF", "L")] == ["7.00", "7.00", "7.00"]
+    assert ["400", "4.00", "4.00", "4.00", "4.00"] in rows
+
+
+def test_photodiode_section_needs_every_sweep_point(tmp_path):
+    run = make_run(tmp_path, [(90.0, 80.0)] * 4)
+    sweep = write_photodiode_runs(tmp_path, missing=("peaking", "l", 300))
+    with pytest.raises(DatasheetError, match="peaking_l_300ff_db"):
+        photodiode_section(run, {"photodiode_bias": "b.png", "photodiode_capacitance": "c.png"},
+                           str(sweep))

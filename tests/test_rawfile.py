@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from spicelib.raw.raw_classes import SpiceReadException
 
 from conftest import CASES, run_ngspice
 from okarange.rawfile import RawFileError, read_raw, read_raw_plots
@@ -122,6 +123,24 @@ def test_truncated_second_plot_raises(rc_folder, tmp_path):
     path.write_bytes(content[:-40])
     with pytest.raises(RawFileError, match="truncated"):
         read_raw(path, plot="transient analysis")
+
+
+@pytest.mark.parametrize("name", ["rc_tran_binary.raw", "rc_ac_binary.raw", "rc_both.raw"])
+def test_cut_binary_fails_in_spicelib(rc_folder, tmp_path, name):
+    content = (rc_folder / name).read_bytes()
+    path = tmp_path / "cut.raw"
+
+    # cut inside the last binary section, past every header
+    start = content.rindex(b"Binary:\n") + len(b"Binary:\n")
+    for cut in (start + 8, (start + len(content)) // 2, len(content) - 1):
+        path.write_bytes(content[:cut])
+        print(f"{name}: cut at byte {cut} of {len(content)}")
+        with pytest.raises(RawFileError, match="truncated") as caught:
+            read_raw(path)
+        print(f"  {caught.value}")
+        assert str(path) in str(caught.value)
+        assert "Not enough data in the binary section" in str(caught.value)
+        assert isinstance(caught.value.__cause__, SpiceReadException)
 
 
 def test_empty_and_missing_files_raise(tmp_path):
