@@ -616,7 +616,7 @@ Limiting amplifier, first cut
 
 The first cut of ``limamp`` meets every row of ``signoff/okarange_lane.toml`` at tt. The figures
 below come from trial decks at tt (the amplifier driven through 300 ohm of rppd a side into 50 fF
-a side) unless a lane run is named; its correction pair and OTA mirror changed once more after
+a side), which were not kept in the project, unless a lane run is named; its correction pair and OTA mirror changed once more after
 them (see Bias mirror ratio, third attempt).
 
 The first loads were about 127 ohm, and the gain read -33 dB. Every rppd was then sized from
@@ -687,8 +687,9 @@ carries about a tenth less than its length ratio. The lower units sit in triode 
 millivolts across them, so the stack's current barely follows its drain, which sits up to 0.3 V
 above the reference's. Both effects of the first draw go. A cascode over the 5 um finger found no
 room at 1.14 V: at ss_cold nb1 sits at 0.48 V against the reference's 0.50 V. The trials ran on the
-schematic with the block's own mirror bench at its three corners (vbl error against a fifth of
-ibias, PMOS mirror 4 um / 1 um 1:1 unless named):
+schematic at the block's three corners, the taken stack with ``signoff sim signoff/bias.toml
+mirror`` and the others with the same bench and corner sections in ngspice runs of their own that
+were not kept (vbl error against a fifth of ibias, PMOS mirror 4 um / 1 um 1:1 unless named):
 
 ===================================================  ========  ========  ========
 vbl sink                                             tt        ss_cold   ff_cold
@@ -727,3 +728,27 @@ correction pair of 24 um for 12 um needs about half the swing, and a mirror of L
 OTA's gain. Together they gave -2.31 to +2.24 mV at tt (``signoff sim signoff/okarange_lane.toml
 la_offset --corner tt``, 30 seeds), with la_bw_h 3.02 GHz and la_bw_l 4.05 GHz at tt against 3.0 and
 4.0, and the amplifier takes them.
+
+The amplifier's schematic carries no estimated wire loads yet. A trial on a copy with 3 fF on each
+stage node (x1 to x3 and y1, y2 on both sides) and on lap and lan took la_bw_h from 3.02 to 2.88 GHz
+and la_bw_l from 4.05 to 3.85 GHz at tt (``signoff sim signoff/okarange_lane.toml la_ac_h la_ac_l
+--corner tt,ss_hot`` on the copy), below both rows. The first cut's tt bandwidths therefore hold
+only without wiring, and the amplifier needs more bandwidth before it is drawn; this stands in
+``signoff/pending`` (limamp_wire_loads).
+
+Faults met while joining the lane
+---------------------------------
+
+The first whole run with the macro's generated wire loads failed the headroom rows (headroom and
+rb_drop) at every corner: the command benches read the netlists through okarange/netlist.py,
+which refused the ``.include tia_wires.spice`` inside tia_chain. The reader now takes an include
+inside a subcircuit into that subcircuit, and refuses one that opens or closes a subcircuit there
+(tests in tests/test_netlist.py).
+
+The amplifier was first written as limamp_chain, with its loop inputs as ports, inside a wrapper
+limamp. signoff supplies only the listed cells, so the open-loop bench had to include the schematic
+itself and would have kept simulating it after the block is drawn. The block is now limamp with the
+loop inputs lapl and lanl as ports, and spice/lane.spice joins them to lap and lan, as tia_top joins
+the front end's loop inputs. The offset bench first printed the front end's outputs under a path
+that the restructured lane no longer had, and every sample failed with no value; it now names
+xdut.xchain.outp.

@@ -47,6 +47,7 @@ XRB1P vdd y1p vss rppd w=2u l=3.12u b=0 m=1
 XRB1N vdd y1n vss rppd w=2u l=3.12u b=0 m=1
 * 14 units, 0.85 mA
 XT1B tail1bm vbtail vss vss sg13_lv_nmos w=70u l=0.5u ng=14
+* series power-down switch, half the tail's width
 XS1B tail1b pdb tail1bm vss sg13_lv_nmos w=35u l=0.13u ng=9
 
 * stage 1 feedback resistors
@@ -69,6 +70,7 @@ XRA2P vdd x2p vss rppd w=3u l=4.18u b=0 m=1
 XRA2N vdd x2n vss rppd w=3u l=4.18u b=0 m=1
 * 16 units, 0.98 mA
 XT2A tail2am vbtail vss vss sg13_lv_nmos w=80u l=0.5u ng=16
+* series power-down switch, half the tail's width
 XS2A tail2a pdb tail2am vss sg13_lv_nmos w=40u l=0.13u ng=10
 
 * stage 2 feedback pair
@@ -109,6 +111,7 @@ XRB3P vdd lap vss rppd w=2u l=4.48u b=0 m=1
 XRB3N vdd lan vss rppd w=2u l=4.48u b=0 m=1
 * 20 units, 1.2 mA
 XT3B tail3bm vbtail vss vss sg13_lv_nmos w=100u l=0.5u ng=20
+* series power-down switch, half the tail's width
 XS3B tail3b pdb tail3bm vss sg13_lv_nmos w=50u l=0.13u ng=12
 
 * stage 3 feedback resistors

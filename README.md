@@ -84,7 +84,7 @@ The figures below come from the whole `signoff run signoff/okarange_tia.toml` of
 | R_in at the band edge (stretch) | <= 60 ohm | 76.0 ohm (H), 93.2 ohm (L) | ss_hot | missed |
 | bit errors at 10 uA pp across mismatch, sliced at zero (stretch) | 0 | 64 | tt, 21 of 30 samples | missed |
 
-The lane's rows, from the whole `signoff run signoff/okarange_lane.toml` of this revision, at tt: the front end's four blocks are extracted from their layouts and the amplifier is its schematic. The run ends in `SIGNOFF OPEN`. Every row is met at tt, and six rows that miss at other corners are listed in `signoff/pending` with their figures (la_gain_h and la_gain_l at ss_hot, la_bw_h and la_bw_l at ss_cold and ss_hot, la_headroom and la_offset at ss_hot). The limits are the project's own.
+The lane's rows, from the whole `signoff run signoff/okarange_lane.toml` of this revision, at tt: the front end's four blocks are extracted from their layouts and the amplifier is its schematic. The run ends in `SIGNOFF OPEN`. Every row is met at tt, and six rows that miss at other corners are listed in `signoff/pending` with their figures (la_gain_h and la_gain_l at ss_hot, la_bw_h and la_bw_l at ss_cold and ss_hot, la_headroom and la_offset at ss_hot). The limits are the project's own. The amplifier's schematic carries no estimated wire loads yet: a trial with 3 fF on each stage node and output takes both of its bandwidths below their rows at tt (2.88 and 3.85 GHz, design notes, Limiting amplifier, first cut), so the bandwidths below hold only without wiring, and that part stays open in `signoff/pending`.
 
 | row | limit | tt | status at tt |
 |---|---|---|---|
