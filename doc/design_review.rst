@@ -12,7 +12,8 @@ plan of the assembled macro and the limiting amplifier, and G1 to G5 from a read
 amplifier's plan with trial sweeps of single stages. E5 and G5 concern the lane's model, not built
 yet. Cases H1 to H10 came from a reading and independent benches of the IP with every block drawn,
 and from a reading of the plan for smaller capacitors and the photodiode's bias. Cases J1 and J2 came
-from runs of the signed-off IP with mean light at the corners and with a second injection. The lane's figures come from the whole ``signoff run signoff/okarange_lane.toml`` of this
+from runs of the signed-off IP with mean light at the corners and with a second injection, and J3
+from a KLayout run of the kit's rules on a clean checkout, outside signoff. The lane's figures come from the whole ``signoff run signoff/okarange_lane.toml`` of this
 revision, with the front end extracted and the amplifier as its schematic. Figures come from the whole ``signoff run signoff/okarange_tia.toml`` of
 this revision, with all four blocks extracted from their layouts, unless another run is named.
 
@@ -532,3 +533,12 @@ this revision, with all four blocks extracted from their layouts, unless another
      - low
      - Loop gain by double injection.
      - rgc_pm: 61.6 degrees at worst, against 45.
+   * - J3
+     - In the offset loop, and so in the macro, the filter capacitor's top-plate island lay 0.22 um
+       from the bottom plates' metal5 along 1.64 um, where rule M5.e asks for 0.24 um beside lines
+       wider than 0.39 um. The KLayout deck that signoff runs reports no M1.e or Mn.e space.
+     - medium
+     - Island moved down to 0.28 um from the plates.
+     - No project run checks these rules (see Spacing beside wide metal in the design notes).
+       ``signoff run`` of offset_loop and tia_top passes; a script run by hand on the five GDS files
+       of this revision found no M1.e or Mn.e space.

@@ -601,8 +601,10 @@ vwire m2 $rf_pad_x 4.23 $gate_y
 rect m1 [right_x md] 2.0 $rf_x 2.8
 
 # Join gate to the filter capacitor's top plate
+# The island's top edge is 0.28 um below the bottom plate's metal5. Both are wider than 0.39 um
+# and run side by side for 1.6 um, so the kit's rule M5.e asks for 0.24 um there, not 0.21.
 set cf_island_x 108.42
-set cf_island_y 5.96
+set cf_island_y 5.90
 top_plate_tab $cf_island_x $cf_island_y below
 stack $cf_island_x $gate_y 2 4
 vwire m4 $cf_island_x $gate_y $cf_island_y

@@ -109,7 +109,7 @@ The lane's rows, from the whole `signoff run signoff/okarange_lane.toml` of this
 | amplifier vdd current with pd high, also at 85 C and 1.26 V | <= 1 uA | 0.125 uA | met |
 | lane wake-up | <= 20 us | 8.1 us | met |
 
-Every block passes DRC and LVS in its own configuration, which also holds one row on the block alone at tt, ss_cold and ff_cold. The areas and row figures below come from those `signoff run`s of this revision, on the extracted blocks. Alone the blocks take 30236 um^2, of which the cap_cmim plates take 41 %. The pictures are written by `make layout-picture`.
+Every block passes DRC and LVS in its own configuration (signoff's KLayout deck, which reports no space under the wide-metal rules M1.e and Mn.e: the design notes, Spacing beside wide metal, say how the layout keeps them), which also holds one row on the block alone at tt, ss_cold and ff_cold. The areas and row figures below come from those `signoff run`s of this revision, on the extracted blocks. Alone the blocks take 30236 um^2, of which the cap_cmim plates take 41 %. The pictures are written by `make layout-picture`.
 
 | block | outline | area | row on the block alone, worst of its three corners |
 |---|---|---|---|
