@@ -573,12 +573,12 @@ deck that signoff runs reports no such space here. It checks each metal against 
 and KLayout's separation check between a layer and part of that same layer finds no pair: in a
 trial with KLayout's Python module on two boxes 0.22 um apart, both wider than 0.39 um, it gave no
 edge pair, where a space check of the one layer gave one. Such a space passes signoff as long as
-it keeps the plain minimum space (M1.b, Mn.b), so the layout scripts keep it themselves. In the
-offset loop, the island that takes the filter capacitor's
-top plate down to metal4 lies 0.28 um below the metal5 of the bottom plates, which it runs beside
-for 1.64 um. A script run by hand on the five GDS files of ``make layout`` at this revision, with
-the rules as the kit words them, found no space under M1.e or Mn.e in any of them. That script is
-not part of the project, and no CI run checks these rules.
+it keeps the plain minimum space (M1.b, Mn.b), so the layout scripts must draw these spaces wide
+enough with nothing to check them. In the offset loop, the island that takes the top plate of
+XCF, the mirror filter capacitor, down to metal4 lies 0.28 um below the metal5 of XCF's bottom
+plates, which it runs beside for 1.64 um. A script run by hand on the five GDS files of
+``make layout`` at this revision, with the rules as the kit words them, found no space under M1.e
+or Mn.e in any of them. That script is not part of the project, and no CI run checks these rules.
 
 Decoupling that rang with the bond wire
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -534,9 +534,10 @@ this revision, with all four blocks extracted from their layouts, unless another
      - Loop gain by double injection.
      - rgc_pm: 61.6 degrees at worst, against 45.
    * - J3
-     - In the offset loop, and so in the macro, the filter capacitor's top-plate island lay 0.22 um
-       from the bottom plates' metal5 along 1.64 um, where rule M5.e asks for 0.24 um beside lines
-       wider than 0.39 um. The KLayout deck that signoff runs reports no M1.e or Mn.e space.
+     - In the offset loop, and so in the macro, the island on the top plate of XCF (the mirror
+       filter capacitor) lay 0.22 um from XCF's bottom-plate metal5 along 1.64 um, where rule M5.e
+       asks for 0.24 um beside lines wider than 0.39 um. The KLayout deck that signoff runs reports
+       no M1.e or Mn.e space.
      - medium
      - Island moved down to 0.28 um from the plates.
      - No project run checks these rules (see Spacing beside wide metal in the design notes).
